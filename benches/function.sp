@@ -1,0 +1,37 @@
+function: every lane in both modes at +20 and -20 ps after power-down release
+* ----------------------------------------------------------------------------
+* function.sp    whole detector, all lanes, both modes
+* ----------------------------------------------------------------------------
+
+.include harness.inc
+.include ../cells/skew_core.spice
+.include ../cells/measureskew.spice
+
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+
+* pins, controls, reads and the transient
+.include function_stimulus.inc
+
+.save v(capq) v(lead) v(strobe) v(dqs) v(xdut.lap) v(xdut.lan) v(xdut.lbp) v(xdut.lbn)
+
+* ----------------------------------------------------------------------------
+* Timing figures on lane 0
+* ----------------------------------------------------------------------------
+
+* latency from the DQS pin to lead, on the first strobe at -20 ps
+.meas tran dqs_cross when v(dqs)='vdd/2' rise=45
+.meas tran lead_cross when v(lead)='vdd/2' rise=1 from=115n
+.meas tran latency_ps param='(lead_cross-dqs_cross)*1e12'
+
+* front end, DQ path against DQS path at the lvc outputs, skew removed
+.meas tran dq_conv  when v(xdut.lap,xdut.lan)=0 rise=1 from=114n
+.meas tran dqs_conv when v(xdut.lbp,xdut.lbn)=0 rise=1 from=114n
+.meas tran frontend_match_ps param='(dq_conv-dqs_conv)*1e12+20'
+
+* the same out-of-phase, falling DQ at +20 ps on lane 0
+.meas tran dq_conv_flip  when v(xdut.lap,xdut.lan)=0 fall=1 from=264n
+.meas tran dqs_conv_flip when v(xdut.lbp,xdut.lbn)=0 rise=1 from=264n
+.meas tran frontend_match_flip_ps param='(dq_conv_flip-dqs_conv_flip)*1e12-20'
+
+.end
