@@ -20,6 +20,9 @@ vpd pd 0 {pd_level*vdd}
 .save i(vdda)
 
 .control
+* every vector is made before the first run, so it outlives each run's plot
+let pd_ua = 0
+let active_ma = 0
 * power-down, all nine pins toggling
 alterparam pd_level = 1
 reset

@@ -28,6 +28,9 @@ vpd  pd    0 0
 .save v(capq) v(vccd)
 
 .control
+* every vector is made before the first run, so it outlives each run's plot
+let threshold = 0
+let middle = 0
 let low = -25
 let high = 25
 let step = 0

@@ -22,7 +22,17 @@ vpd pd 0 0
 .save v(capq) v(vccd)
 
 .control
+* every vector is made before the first run, so it outlives each run's plot
 let threshold = 0
+let quiet = 0
+let shift_ps = 0
+let phase = 0
+let moved = 0
+let degrees = 0
+let low = 0
+let high = 0
+let middle = 0
+let step = 0
 
 * flip point without ripple, 50 ps over 2^10
 let low = -25

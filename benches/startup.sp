@@ -32,7 +32,10 @@ vflip flip 0 0
 .save i(vdda) v(xdut.vref)
 
 .control
+* every vector is made before the first run, so it outlives each run's plot
 let bias_ns = 0
+let begin = 0
+let settled = 0
 
 * power-down release with the supply up, then 10 us and 100 ns ramps with pd low
 let case = 0
