@@ -1,0 +1,116 @@
+..  --------------------------------------------------------------------------
+..  design_review.rst    review findings and the runs that cover them
+..  --------------------------------------------------------------------------
+
+Design review findings
+======================
+
+The plan was reviewed before design work began. Each finding below is listed with the case that fails, its
+severity, the fix carried into the circuit, and the bench or run of this project that covers it. A row whose test
+belongs to a part that does not exist yet names that part, and the part stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Out-of-phase mode: an NMOS-input converter cannot follow a falling input, so the DQ path is 100 ps late
+     - serious
+     - Compensated divider (k = 0.35) ahead of a linear multiplexer and a PMOS-input folded converter
+     - ``block_lvc`` rise against fall at three corners; ``polarity`` and ``offset`` rows at ``flip`` high;
+       ``function`` prints the front-end difference in both modes
+   * - R2
+     - Converter tail in triode with the input low, so the output steps depend on the input state
+     - serious
+     - Tail with 0.2 V or more at the slow corner, small common-node swing, fast output node
+     - ``block_lvc`` at the slow corner (tail headroom and rise against fall)
+   * - R3
+     - Transmission gates cannot pass vdda/2 at the slow corner
+     - serious
+     - The attenuator moves the crossing to k vdda/2, where the NMOS half conducts
+     - ``block_mux`` prints on-resistance, time constant and rise against fall at three corners
+   * - R4
+     - CML slopes far below the offset budget's assumption
+     - serious
+     - Devices at 5 to 10 uA/um, I_tail/C_node at least twice each node's slope
+     - ``block_polarity``, ``block_core`` slopes at three corners; ``offset`` and ``offset_sigma`` rows
+   * - R5
+     - The latch clock lagged the conversion peak
+     - serious
+     - The clock driver is a copy of ``tvc_amp`` on polarity B, with its twin load on polarity A
+     - ``block_core`` prints the clock-to-peak distance and slope at the clock edge at three corners;
+       ``polarity`` row
+   * - R6
+     - vref on a high-impedance divider steps when the tails turn on
+     - serious
+     - A 10 kohm divider switched by ``pd`` beside the 1 uA divider, on a MIM capacitor
+     - ``startup`` row (vref within 1 mV), ``wakeup`` row at ``flip`` high, ``ripple`` row
+   * - R7
+     - ``ready`` cannot rise 160 ns after release while ``strobe`` waits for the bias
+     - serious
+     - ``strobe`` is a ``pd``-gated copy of the DQS pin, so counting starts at release
+     - The sequencer's bench (``logic_bench`` row), which comes with the sequencer; ``block_strobe`` shows the
+       enable one to two periods after release
+   * - R8
+     - The whole-circuit run left out the sequencer
+     - serious
+     - The function bench runs the synthesised sequencer through ``d_cosim``
+     - ``function`` row once the sequencer exists; until then the function bench reads ``lead`` through a kit
+       flip-flop on ``strobe``
+   * - R9
+     - The PMOS converter's common-source node slews on a rising input
+     - serious
+     - Common-source charge held to 12% of the tail at the fast corner, or supplied by a matched capacitor
+     - ``block_lvc`` through ``attn`` and ``tg_mux8`` at slow and fast; ``offset`` and ``polarity`` rows at
+       ``flip`` high
+   * - R10
+     - vref on 4 pF passes too much 100 MHz ripple
+     - serious
+     - Second RC section between the divider and the PMOS gates
+     - ``ripple`` row at ``flip`` high; ``block_bias`` prints vref ripple
+   * - R11
+     - The clock gate and its twins switched in power-down
+     - serious
+     - Pin-facing stage cut by ``pd`` on both rails, the same stage as twin on each DQ pin
+     - ``current`` row (power-down current with all nine pins toggling); ``block_strobe`` (short pulses
+       over eight phases of ``pd``)
+   * - M1
+     - The CI time estimate
+     - minor
+     - 1.5 s/ns assumed, faults counted
+     - CI run times, recorded in the design notes
+   * - M2
+     - Bias lines charging slowly
+     - minor
+     - 40 uA or more per line
+     - ``wakeup`` row at the slow corner
+   * - M3
+     - Latch clock common mode left the clock pair no drain voltage
+     - minor
+     - Clock common mode 0.15 V or more below the amplifier output
+     - ``block_latch`` prints the clock devices' drain voltage at the slow corner
+   * - M4
+     - Four ripple phases under-read the peak shift
+     - minor
+     - Eight phases
+     - ``ripple`` row
+   * - M5
+     - A fixed read time can catch an unsettled decision
+     - minor
+     - Benches read ``lead`` through a flip-flop clocked by ``strobe``
+     - ``function`` prints the latency from the DQS pin to ``lead``
+   * - M6
+     - Attenuator settling after release
+     - minor
+     - C1 + C2 of 0.4 pF or less; benches that start from an operating point set the attenuator outputs
+     - ``wakeup`` row at ``flip`` high, which starts the attenuators at the pin average
+   * - M7
+     - Multiplexer time constant
+     - minor
+     - Minimum-width PMOS halves, 14 ps target
+     - ``block_mux`` at three corners
