@@ -68,7 +68,7 @@ xrip    0      vrrip  okrip  srip   0  bias_bench
 
 .control
 set num_threads=1
-save vrrel vrslow vrfast vrrip srel sslow sfast v(okrel) v(okhold)
+save vrrel vrslow vrfast vrrip srel sslow sfast srip v(okrel) v(okhold)
 + i(vrel) i(vhold) i(vrip)
 + i(v.xrel.xl0.vam) i(v.xrel.xl1.vam) i(v.xrel.xl2.vam) i(v.xrel.xl3.vam)
 + i(v.xrel.xl4.vam) i(v.xrel.xl5.vam) i(v.xrel.xl6.vam) i(v.xrel.xl7.vam)
@@ -78,41 +78,41 @@ tran 0.1n 10.8u 0 5n
 * ----------------------------------------------------------------------------
 * Steady state after release
 * ----------------------------------------------------------------------------
-meas tran ib_ua     avg i(v.xrel.xl0.vam) from=10.6u to=10.8u
-let ib_ua = ib_ua * 1e6
-meas tran isup      avg i(vrel) from=10.6u to=10.8u
-let bias_total_ma = -isup * 1e3
+meas tran m_isup      avg i(vrel) from=10.6u to=10.8u
+let bias_total_ma = -m_isup * 1e3
 let ilines = vector(9)
-meas tran il0 avg i(v.xrel.xl0.vam) from=10.6u to=10.8u
-meas tran il1 avg i(v.xrel.xl1.vam) from=10.6u to=10.8u
-meas tran il2 avg i(v.xrel.xl2.vam) from=10.6u to=10.8u
-meas tran il3 avg i(v.xrel.xl3.vam) from=10.6u to=10.8u
-meas tran il4 avg i(v.xrel.xl4.vam) from=10.6u to=10.8u
-meas tran il5 avg i(v.xrel.xl5.vam) from=10.6u to=10.8u
-meas tran il6 avg i(v.xrel.xl6.vam) from=10.6u to=10.8u
-meas tran il7 avg i(v.xrel.xl7.vam) from=10.6u to=10.8u
-meas tran il8 avg i(v.xrel.xl8.vam) from=10.6u to=10.8u
-let ilines[0] = il0
-let ilines[1] = il1
-let ilines[2] = il2
-let ilines[3] = il3
-let ilines[4] = il4
-let ilines[5] = il5
-let ilines[6] = il6
-let ilines[7] = il7
-let ilines[8] = il8
-let bias_ma = (-isup - sum(ilines)) * 1e3
+meas tran m_il0 avg i(v.xrel.xl0.vam) from=10.6u to=10.8u
+meas tran m_il1 avg i(v.xrel.xl1.vam) from=10.6u to=10.8u
+meas tran m_il2 avg i(v.xrel.xl2.vam) from=10.6u to=10.8u
+meas tran m_il3 avg i(v.xrel.xl3.vam) from=10.6u to=10.8u
+meas tran m_il4 avg i(v.xrel.xl4.vam) from=10.6u to=10.8u
+meas tran m_il5 avg i(v.xrel.xl5.vam) from=10.6u to=10.8u
+meas tran m_il6 avg i(v.xrel.xl6.vam) from=10.6u to=10.8u
+meas tran m_il7 avg i(v.xrel.xl7.vam) from=10.6u to=10.8u
+meas tran m_il8 avg i(v.xrel.xl8.vam) from=10.6u to=10.8u
+let ilines[0] = m_il0
+let ilines[1] = m_il1
+let ilines[2] = m_il2
+let ilines[3] = m_il3
+let ilines[4] = m_il4
+let ilines[5] = m_il5
+let ilines[6] = m_il6
+let ilines[7] = m_il7
+let ilines[8] = m_il8
+let bias_ma = (-m_isup - 9 * mean(ilines)) * 1e3
+let ib_ua = m_il0 * 1e6
 let ib_min_ua = vecmin(ilines) * 1e6
 let ib_max_ua = vecmax(ilines) * 1e6
-meas tran vref_v    avg vrrel from=10.6u to=10.8u
-meas tran vsup      avg srel  from=10.6u to=10.8u
-let vref_error_mv = (vref_v - 0.175 * vsup) * 1e3
-meas tran bias_pd_ua avg i(vrel) from=9u to=9.9u
-let bias_pd_ua = -bias_pd_ua * 1e6
-meas tran hold_ua   max i(v.xhold.xl0.vam) from=9.5u to=10.8u
-let hold_ua = hold_ua * 1e6
-meas tran ok_ns     when v(okrel)=0.8 rise=1
-let ok_ns = ok_ns * 1e9 - 10e3
+meas tran m_vref    avg vrrel from=10.6u to=10.8u
+meas tran m_vsup    avg srel  from=10.6u to=10.8u
+let vref_v = m_vref
+let vref_error_mv = (m_vref - 0.175 * m_vsup) * 1e3
+meas tran m_ipd     avg i(vrel) from=9u to=9.9u
+let bias_pd_ua = -m_ipd * 1e6
+meas tran m_ihold   max i(v.xhold.xl0.vam) from=9.5u to=10.8u
+let hold_ua = m_ihold * 1e6
+meas tran m_tok     when v(okrel)=0.8 rise=1
+let ok_ns = m_tok * 1e9 - 10e3
 
 * ----------------------------------------------------------------------------
 * Settling: last time outside 5% (current) or 1 mV (vref)
@@ -191,21 +191,23 @@ let bias_ramp10u_ns = vecmax(tsettle[2,3])
 let bias_ramp100n_ns = vecmax(tsettle[4,5])
 let bias_ns = vecmax(tsettle)
 
+print ib_ua ib_min_ua ib_max_ua bias_ma bias_total_ma vref_v vref_error_mv
+print bias_release_ns bias_ramp10u_ns bias_ramp100n_ns bias_ns ok_ns
+print bias_pd_ua hold_ua
+
 * ----------------------------------------------------------------------------
 * Ripple run
 * ----------------------------------------------------------------------------
 alter @vsine[sin] = [ 0 25m 100meg 0 ]
 tran 0.05n 300n 0 0.05n
-meas tran vrip_max max vrrip from=200n to=300n
-meas tran vrip_min min vrrip from=200n to=300n
-let vref_ripple_mvpp = (vrip_max - vrip_min) * 1e3
-meas tran srip_max max srip from=200n to=300n
-meas tran srip_min min srip from=200n to=300n
-let vdd_ripple_mvpp = (srip_max - srip_min) * 1e3
+meas tran m_vrmax max vrrip from=200n to=300n
+meas tran m_vrmin min vrrip from=200n to=300n
+let vref_ripple_mvpp = (m_vrmax - m_vrmin) * 1e3
+meas tran m_srmax max srip from=200n to=300n
+meas tran m_srmin min srip from=200n to=300n
+let vdd_ripple_mvpp = (m_srmax - m_srmin) * 1e3
 
-print ib_ua ib_min_ua ib_max_ua bias_ma bias_total_ma vref_v vref_error_mv
-print bias_release_ns bias_ramp10u_ns bias_ramp100n_ns bias_ns ok_ns
-print bias_pd_ua hold_ua vref_ripple_mvpp vdd_ripple_mvpp
+print vref_ripple_mvpp vdd_ripple_mvpp
 .endc
 
 .end

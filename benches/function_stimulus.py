@@ -95,7 +95,7 @@ def generate():
         lines.append(f".meas tran errors{start // 16} param='{' + '.join(terms[start:start + 16])}'")
     lines.append(".meas tran errors param='" + " + ".join(f"errors{part}" for part in range((len(terms) + 15) // 16)) + "'")
     stop = FIRST_EDGE + (strobes + 1) * PERIOD + READ_AFTER + 0.5e-9
-    lines += ["", f".tran 2p {number(stop)}"]
+    lines += ["", f".tran 10p {number(stop)}"]
     return "\n".join(lines) + "\n"
 
 

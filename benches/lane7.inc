@@ -2,8 +2,16 @@
 * lane7.inc    DQS and lane 7 at skew_ps, mode flip
 * ----------------------------------------------------------------------------
 
-vdqs s_dqs 0 pulse(0 {vdd} 2.5n 375p 375p 875p 2.5n)
-vdq7 s_dq7 0 pulse({flip*vdd} {vdd-flip*vdd} {2.5n+skew_ps*1p} 375p 375p 875p 2.5n)
+* Each pin starts at vdd/2 and takes a half step to its low level before the
+* first full edge. The attenuators then start at their mean and are in
+* periodic steady state from the first edge on.
+.param edge_shift={skew_ps*1p}
+.param dq_low={flip*vdd} dq_high={vdd-flip*vdd}
+
+vdqs s_dqs 0 pwl(0 {vdd/2} 1n {vdd/2} 1.1875n 0 2.5n 0 2.875n {vdd} 3.75n {vdd} 4.125n 0 5n 0) r=2.5n
+vdq7 s_dq7 0 pwl(0 {vdd/2} {1n+edge_shift} {vdd/2} {1.1875n+edge_shift} {dq_low} {2.5n+edge_shift} {dq_low}
++ {2.875n+edge_shift} {dq_high} {3.75n+edge_shift} {dq_high} {4.125n+edge_shift} {dq_low} {5n+edge_shift} {dq_low})
++ r={2.5n+edge_shift}
 
 vsel0 sel0 0 {vdd}
 vsel1 sel1 0 {vdd}

@@ -29,7 +29,7 @@ vsel2 sel2 0 {vdd}
 vflip flip 0 {flip*vdd}
 vpd   pd   0 0
 
-.tran 2p 6.5n
+.tran 10p 6.5n
 .save v(xdut.xcore.tvp) v(xdut.xcore.tvn)
 
 .control

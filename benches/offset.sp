@@ -24,7 +24,7 @@ vdq6 s_dq6 0 0
 vpd  pd    0 0
 
 * the strobe at 5 ns is read from the capture flop at 8.5 ns
-.tran 2p 9n
+.tran 10p 9n
 .save v(capq) v(vccd)
 
 .control

@@ -18,7 +18,7 @@ vssa vssa 0 0
 .include aggressors.inc
 vpd pd 0 0
 
-.tran 2p 9n
+.tran 10p 9n
 .save v(capq) v(vccd)
 
 .control

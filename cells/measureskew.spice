@@ -9,15 +9,15 @@
 * Attenuators
 * ----------------------------------------------------------------------------
 
-xattn0 dq0 adq0 pd vssa attn
-xattn1 dq1 adq1 pd vssa attn
-xattn2 dq2 adq2 pd vssa attn
-xattn3 dq3 adq3 pd vssa attn
-xattn4 dq4 adq4 pd vssa attn
-xattn5 dq5 adq5 pd vssa attn
-xattn6 dq6 adq6 pd vssa attn
-xattn7 dq7 adq7 pd vssa attn
-xattns dqs adqs pd vssa attn
+xattn0 dq0 adq0 pd vdda vssa attn
+xattn1 dq1 adq1 pd vdda vssa attn
+xattn2 dq2 adq2 pd vdda vssa attn
+xattn3 dq3 adq3 pd vdda vssa attn
+xattn4 dq4 adq4 pd vdda vssa attn
+xattn5 dq5 adq5 pd vdda vssa attn
+xattn6 dq6 adq6 pd vdda vssa attn
+xattn7 dq7 adq7 pd vdda vssa attn
+xattns dqs adqs pd vdda vssa attn
 
 * twins of the strobe pin stage, so every pin sees the same load
 xpin0 dq0 pd twin0 vdda vssa pin_stage
