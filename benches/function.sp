@@ -13,25 +13,29 @@ vssa vssa 0 0
 * pins, controls, reads and the transient
 .include function_stimulus.inc
 
-.save v(capq) v(lead) v(strobe) v(dqs) v(xdut.lap) v(xdut.lan) v(xdut.lbp) v(xdut.lbn)
+* differential probes of the converter outputs
+bdq_probe  dq_diff  0 v=v(xdut.lap)-v(xdut.lan)
+bdqs_probe dqs_diff 0 v=v(xdut.lbp)-v(xdut.lbn)
+
+.save v(capq) v(lead) v(strobe) v(dqs) v(dq_diff) v(dqs_diff)
 
 * ----------------------------------------------------------------------------
 * Timing figures on lane 0
 * ----------------------------------------------------------------------------
 
-* latency from the DQS pin to lead, on the first strobe at -20 ps
-.meas tran dqs_cross when v(dqs)='vdd/2' rise=45
-.meas tran lead_cross when v(lead)='vdd/2' rise=1 from=115n
+* latency from the DQS pin to lead, on the first strobe at -20 ps (92.5 ns)
+.meas tran dqs_cross when v(dqs)='vdd/2' rise=36
+.meas tran lead_cross when v(lead)='vdd/2' rise=1 from=92.5n
 .meas tran latency_ps param='(lead_cross-dqs_cross)*1e12'
 
 * front end, DQ path against DQS path at the lvc outputs, skew removed
-.meas tran dq_conv  when v(xdut.lap,xdut.lan)=0 rise=1 from=114n
-.meas tran dqs_conv when v(xdut.lbp,xdut.lbn)=0 rise=1 from=114n
+.meas tran dq_conv  when v(dq_diff)=0 rise=1 from=92n
+.meas tran dqs_conv when v(dqs_diff)=0 rise=1 from=92n
 .meas tran frontend_match_ps param='(dq_conv-dqs_conv)*1e12+20'
 
 * the same out-of-phase, falling DQ at +20 ps on lane 0
-.meas tran dq_conv_flip  when v(xdut.lap,xdut.lan)=0 fall=1 from=264n
-.meas tran dqs_conv_flip when v(xdut.lbp,xdut.lbn)=0 rise=1 from=264n
+.meas tran dq_conv_flip  when v(dq_diff)=0 fall=1 from=99.5n
+.meas tran dqs_conv_flip when v(dqs_diff)=0 rise=1 from=99.5n
 .meas tran frontend_match_flip_ps param='(dq_conv_flip-dqs_conv_flip)*1e12-20'
 
 .end

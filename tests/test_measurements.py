@@ -119,7 +119,7 @@ def test_function_stimulus_puts_each_step_on_its_lane():
     selects = [parse_pwl(text, f"vsel{bit}") for bit in range(3)]
     flip_pin = parse_pwl(text, "vflip")
     for index, (flip, lane, skew) in enumerate(function_stimulus.steps()):
-        strobe = function_stimulus.WARMUP_STROBES + function_stimulus.STROBES_PER_STEP * (index + 1) - 1
+        strobe = function_stimulus.schedule()[1][index][-1]
         edge = function_stimulus.FIRST_EDGE + strobe * function_stimulus.PERIOD
         start = edge - function_stimulus.PERIOD / 4
         assert crossing(dqs, start) == pytest.approx((edge, True))
