@@ -7,9 +7,15 @@ BLOCKS   := block_mux block_lvc block_polarity block_tvc_amp block_latch block_c
 CORNERS  := typical,slow,fast
 SKEWS    := -20,-5,5,20
 
-.PHONY: all stimulus demo test unit signoff blocks clean
+.PHONY: all setup stimulus demo test unit signoff blocks clean
 
 all: stimulus
+
+# tools of the machine image, and the Python packages the tests import
+setup:
+	@for tool in ngspice signoff python3; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
+	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest==9.2.0
 
 # generated bench input
 stimulus: benches/function_stimulus.inc
@@ -18,7 +24,7 @@ benches/function_stimulus.inc: benches/function_stimulus.py
 	python3 $<
 
 # whole detector at typical over a default skew sweep, both modes
-demo: stimulus
+demo: setup stimulus
 	signoff sim signoff/measureskew.toml polarity --corner typical --at skew_ps=$(SKEWS) --at flip=0,1
 
 # ----------------------------------------------------------------------------
@@ -27,10 +33,10 @@ demo: stimulus
 
 test: unit signoff
 
-unit: stimulus
+unit: setup stimulus
 	python3 -m pytest -q tests
 
-signoff: stimulus
+signoff: setup stimulus
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

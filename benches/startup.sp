@@ -28,7 +28,7 @@ vsel1 sel1 0 0
 vsel2 sel2 0 0
 vflip flip 0 0
 
-.tran 20p {stop}
+.tran {stop/4000} {stop}
 .save i(vdda) v(xdut.vref)
 
 .control

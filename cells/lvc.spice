@@ -5,26 +5,35 @@
 .subckt lvc in vref outp outn ib pd vdda vssa
 
 * ----------------------------------------------------------------------------
-* Input pair and tail
+* Input pairs
 * ----------------------------------------------------------------------------
 
-* pair, about 4 uA/um at the crossing, shared source in the middle
-xmpi  fn    in    cs    vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=3.48 pd=49.2 ps=24.6
-xmpr  fp    vref  cs    vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=3.48 pd=49.2 ps=24.6
+* Two pairs share the input, the folding nodes and the loads. Their rise
+* against fall errors have opposite signs and opposite trends over corners:
+* the shared-source pair slews its common source on one edge only, the
+* degenerated pair loads the input unevenly. Weighted 1:2 with the capacitor
+* below, the out-of-phase offset stays within about 2 ps at every corner.
 
-* tail, 190 uA, drain on the inner diffusion
-xmt   cs    pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=2 ad=6.96 as=13.9 pd=48.6 ps=97.2
+* shared-source pair, 63 uA tail, about 4 uA/um at the crossing
+xmpia fn    in    csa   vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpra fp    vref  csa   vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmta  csa   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* The common source follows the lower gate, so it slews on a rising input
-* and stands still on a falling one. This capacitor feeds it from the input
-* so both edges see the same pair current. Sized on block_lvc (about 57 fF).
-xcc   in    cs    sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+* feeds the common source from the input, 20 fF, set on the offset bench
+xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* degenerated pair, split 63 uA tails, 2.8 kohm between the sources
+xmpib fn    in    sb1   vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmprb fp    vref  sb2   vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmtb1 sb1   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmtb2 sb2   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrdeg sb1   sb2   vssa sky130_fd_pr__res_high_po w=1.41 l=12
 
 * ----------------------------------------------------------------------------
 * Folded cascode and loads
 * ----------------------------------------------------------------------------
 
-* sinks, 250 uA each
+* sinks, 250 uA each, above the 190 uA that the pairs can steer
 xmsp  fp    ib    vssa  vssa sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101
 xmsn  fn    ib    vssa  vssa sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=50.6 ps=101
 

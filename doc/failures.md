@@ -1,0 +1,84 @@
+# measureskew design failures
+
+Each entry gives what failed, its cause and the fix. Figures name the bench and corner that made them.
+
+## 1 Multiplexer gates followed the signal
+
+The multiplexer's NMOS gates were first driven by minimum inverters, so each gate followed the channel for about
+100 ps and remembered the previous level. The front end showed 5 ps (typical) and 11 ps (slow) of rise against
+fall on `block_lvc`. Strong gate drivers (PMOS 4 um, NMOS 2 um) brought it to about 1.5 ps at the slow corner.
+
+## 2 DQ and DQS multiplexer paths 2 ps apart
+
+The lane 7 pass gate was driven straight from the `sel2` pin, while the replica's lane 0 gate came from an inner
+inverter. Both polarities of `sel2` are now buffered inside `tg_mux8`, and `block_lvc` shows the paths matched to
+0.01 ps at every corner.
+
+## 3 Converter tail current fell at the slow corner
+
+A plain diode mirror ran at 1.28 V against the tail's 0.3 V, so the `lvc` tail gave 123 uA instead of 190 uA at
+the slow corner. The tail reference is now stacked on a replica of one pair device.
+
+## 4 Polarity mode gates driven unequally
+
+The first `polarity` cell drove one mode gate from the `flip` pin and the other through an inner inverter, so in
+out-of-phase mode the two polarity cells saw different gate drivers. The latch input imbalance grew from 1 mV to
+4.4 mV (about 1.5 ps) on `block_core` at typical. Both gates now come from two equal inner inverters.
+
+## 5 Conversion limited by the amplifier output node
+
+The first `tvc_amp` had 20 um pairs and 200 uA tails and gave 3.3 mV/ps at the latch input at typical, with the
+clock 45 ps after the pulse peak. Each pair switches its current a few ps after the other, so the output height is
+set by tail current over node capacitance. Smaller pairs (10 um) with 240 uA tails and a faster clock driver load
+gave 6.6 mV/ps and a clock within 10 ps of the peak (`block_core`, three corners).
+
+## 6 Latch headroom at the slow corner
+
+The `tvc_amp` output sits at 1.13 V at the slow corner, too low to stack a data pair, a clock pair and a tail. The
+master's input pair now has its own tail and the clock steers a second tail into the cross-coupled pair.
+
+## 7 Latch hysteresis from slave kickback
+
+The slave input pair kicked the master outputs when it turned on, giving 8.5 mV of hysteresis. A smaller slave
+pair cut it to 3.1 mV, and the larger slave load now used brings it to 5.8 mV (`block_latch`, three corners).
+
+## 8 CML to CMOS conversion at 1.62 V and -40 C
+
+A pair on the latch output has its source near 0.8 V at the slow corner, above the 0.6 V where a PMOS diode load
+sits, so the first converter with a mirror load stuck. A resistor-load version fed a PMOS pair whose gate drive was
+barely above threshold, so `lead` took 1.8 to 2.4 ns at the slow corner. A pseudo-differential pair with a mirror
+load, tried next, was decided by the PMOS mirror's strength and not by the input when its NMOS devices went into
+triode, and held `lead` low at the slow corner in the whole detector. The converter is now a resistor-load stage
+that drops the common mode by 0.5 V into a pair with a mirror load, then two inverters. `block_latch` shows
+clock to `lead` of 357 ps (slow) and 334 ps (fast).
+
+## 9 Bias start-up stuck at the slow corner
+
+The first start-up device joined the PMOS and NMOS gate nodes of the beta multiplier, which held a stable 1.7 uA
+state at the slow corner. A PMOS that pushes current into the NMOS gate node, released by NOR(sense, pd), removed
+the false state at all three corners (`block_bias`).
+
+## 10 vref jump at power-down release
+
+The bottom switch of the 10 kohm divider closed 1.5 ns after the top one, so the tap jumped 10 mV and took 30 ns
+to recover. The PMOS gate now takes `pd` directly and a stronger inverter drives the NMOS, with both switches sized
+in the divider ratio.
+
+## 11 Pin stage current in power-down
+
+With the power-down switches at the rails, the node between the two NMOS devices of `pin_stage` was charged by a
+device below threshold and drew a fading current while the pin toggled (0.39 uA at the slow corner). The switches
+now sit next to the output, so every inner node swings to a rail.
+
+## 12 Benches that started off their steady state
+
+Benches started from an operating point with the pins low, so any compensation error of the attenuators decayed
+with a time constant near 8 ns through the first strobes. The out-of-phase offset at typical read -10.8 ps on
+`offset` from this alone. Each pin now starts at vdd/2 and takes a half step before its first full edge.
+
+## 13 Lane change disturbs the attenuator
+
+When `sel` moves to a lane with the opposite data, the multiplexer nodes share their charge with the newly
+selected attenuator, whose output then recovers with its own time constant. The DQ path was 80 ps early on the
+first strobe after the change and still 40 ps early 5 ns later (a direct run of the function bench at typical).
+The function bench now lets each newly selected lane settle for 8 strobes, and the datasheet gives that time.
