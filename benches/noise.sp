@@ -30,7 +30,6 @@ vflip flip 0 {flip*vdd}
 vpd   pd   0 0
 
 .tran 10p 6.5n
-.save v(xdut.xcore.tvp) v(xdut.xcore.tvn)
 
 .control
 * every vector is made before the first run, so it outlives each run's plot
@@ -38,7 +37,7 @@ let output_noise = 0
 * output noise at the latch input, both paths at their crossing
 alterparam at_crossing = 1
 reset
-noise v(xdut.xcore.tvp, xdut.xcore.tvn) vdq7 dec 20 1meg 50g
+noise v(xdut.xcore.dp, xdut.xcore.dn) vdq7 dec 20 1meg 50g
 setplot noise2
 let output_noise = onoise_total
 
@@ -46,7 +45,8 @@ let output_noise = onoise_total
 alterparam at_crossing = 0
 reset
 run
-meas tran peak max v(xdut.xcore.tvp, xdut.xcore.tvn) from=4.9n to=6.2n
+let latch_input = v(xdut.xcore.dp) - v(xdut.xcore.dn)
+meas tran peak max latch_input from=4.9n to=6.2n
 let slope_v_per_ps = abs(peak) / 10
 let noise_mv = output_noise * 1e3
 let slope_mv_ps = slope_v_per_ps * 1e3

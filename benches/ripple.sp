@@ -14,6 +14,11 @@ ripple: flip point shift under supply ripple at eight phases
 vdda vdda 0 sin({vdd} {ripple_on*ripple_mvpp*0.5e-3} {ripple_mhz*1e6} 0 0 {ripple_phase})
 vssa vssa 0 0
 
+* The operating point sees the supply at its ripple phase, so vref would start
+* off its mean and take microseconds to recover through its filter. Both
+* filter nodes start at the mean instead, as after a long run with ripple.
+.ic v(xdut.vref)={0.175*vdd} v(xdut.xbias.tap)={0.175*vdd}
+
 .include lane7.inc
 .include aggressors.inc
 vpd pd 0 0

@@ -10,6 +10,10 @@ xmpd     ib     pd     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0
 xmt1     t1     ib     vssa   vssa  sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmt2     t2     ib     vssa   vssa  sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
+* pd inverter
+xmpdp    pdb    pd     vdda   vdda  sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdn    pdb    pd     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * ----------------------------------------------------------------------------
 * Level shift
 * ----------------------------------------------------------------------------
@@ -36,17 +40,18 @@ xm4      z      y1     t2     vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0
 xmp1     a      a      vdda   vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2     z      a      vdda   vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hold z low in pd
-xmzl     z      pd     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * ----------------------------------------------------------------------------
-* Output buffer
+* Output gate
 * ----------------------------------------------------------------------------
 
+* out = z and not pd. z is left floating in pd: clamping it would open a path
+* from vdda through the mirror diode and both comparator devices.
 * z cannot fall below the comparator's source (about 0.9 V at the fast
-* corner), so the first inverter has a weak long NMOS to raise its trip point.
-xmb1p    zb     z      vdda   vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb1n    zb     z      vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* corner), so the z input has a weak long NMOS to raise its trip point.
+xmgpz    zb     z      vdda   vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgpd    zb     pdb    vdda   vdda  sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgnz    zb     z      gs     vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmgnd    gs     pdb    vssa   vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2p    out    zb     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb2n    out    zb     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
