@@ -79,7 +79,8 @@ eec     ec 0 inc   vref  1
 .options method=gear
 .tran 2p 5.8n
 .save v(dq) v(dqs) v(dqa) v(ina) v(da) v(db) v(dc) v(ec) i(vddl)
-+ @m.xlvca.xmpi.msky130_fd_pr__pfet_01v8[id] @m.xlvca.xmpr.msky130_fd_pr__pfet_01v8[id]
++ @m.xlvca.xmpia.msky130_fd_pr__pfet_01v8[id] @m.xlvca.xmpra.msky130_fd_pr__pfet_01v8[id]
++ @m.xlvca.xmpib.msky130_fd_pr__pfet_01v8[id] @m.xlvca.xmprb.msky130_fd_pr__pfet_01v8[id]
 
 * ----------------------------------------------------------------------------
 * Figures, rising edge near 3.95 ns and falling edge near 5.2 ns
@@ -118,13 +119,17 @@ eec     ec 0 inc   vref  1
 .meas tran lvc_slope_mv_ps      param='0.04e-9/(t_hi_r-t_lo_r)'
 .meas tran lvc_slope_fall_mv_ps param='0.04e-9/(t_lo_f-t_hi_f)'
 
-* pair current where the input crosses vref
-.meas tran id_in_r  find @m.xlvca.xmpi.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' rise=1 td=3n
-.meas tran id_ref_r find @m.xlvca.xmpr.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' rise=1 td=3n
-.meas tran id_in_f  find @m.xlvca.xmpi.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' fall=1 td=3n
-.meas tran id_ref_f find @m.xlvca.xmpr.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' fall=1 td=3n
-.meas tran lvc_pair_rise_ua param='(id_in_r+id_ref_r)*1e6'
-.meas tran lvc_pair_fall_ua param='(id_in_f+id_ref_f)*1e6'
+* pair current where the input crosses vref, both pairs summed
+.meas tran id_ina_r  find @m.xlvca.xmpia.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' rise=1 td=3n
+.meas tran id_inb_r  find @m.xlvca.xmpib.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' rise=1 td=3n
+.meas tran id_refa_r find @m.xlvca.xmpra.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' rise=1 td=3n
+.meas tran id_refb_r find @m.xlvca.xmprb.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' rise=1 td=3n
+.meas tran id_ina_f  find @m.xlvca.xmpia.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' fall=1 td=3n
+.meas tran id_inb_f  find @m.xlvca.xmpib.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' fall=1 td=3n
+.meas tran id_refa_f find @m.xlvca.xmpra.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' fall=1 td=3n
+.meas tran id_refb_f find @m.xlvca.xmprb.msky130_fd_pr__pfet_01v8[id] when v(ina)='0.175*vdd' fall=1 td=3n
+.meas tran lvc_pair_rise_ua param='(id_ina_r+id_inb_r+id_refa_r+id_refb_r)*1e6'
+.meas tran lvc_pair_fall_ua param='(id_ina_f+id_inb_f+id_refa_f+id_refb_f)*1e6'
 
 * offset, mean of the up and down crossings cancels the output lag
 .meas tran off_up   find v(ec) when v(dc)=0 rise=1
