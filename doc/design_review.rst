@@ -66,13 +66,16 @@ belongs to a part that does not exist yet names that part, and the part stands o
      - The PMOS converter's common-source node slews on a rising input
      - serious
      - Common-source charge held to 12% of the tail at the fast corner, or supplied by a matched capacitor
-     - ``block_lvc`` through ``attn`` and ``tg_mux8`` at slow and fast; ``offset`` and ``polarity`` rows at
-       ``flip`` high
+     - ``block_lvc`` through ``attn`` and ``tg_mux8`` at three corners; ``offset`` and ``polarity`` rows at
+       ``flip`` high. The capacitor alone did not hold over corners; the converter now pairs a shared-source half
+       with a degenerated half (design failures, entry 14)
    * - R10
      - vref on 4 pF passes too much 100 MHz ripple
      - serious
      - Second RC section between the divider and the PMOS gates
-     - ``ripple`` row at ``flip`` high; ``block_bias`` prints vref ripple
+     - ``ripple`` row at ``flip`` high; ``block_bias`` prints vref ripple. The ripple that moved the flip point
+       came through the multiplexer gates, the converter wells and the bias lines, not through vref (design
+       failures, entry 15)
    * - R11
      - The clock gate and its twins switched in power-down
      - serious

@@ -21,7 +21,32 @@ Calibration/Verification Solution", MIT M.Eng. thesis, 2000, sections 4.2 and 4.
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/measureskew.toml`)
+on a clean clone on 2026-12-20, 65 minutes on 8 cores, with the circuits of this revision. Every figure is from the
+schematic netlists with junction areas and estimated wire loads; no block is drawn yet. The verdict of that run was
+SIGNOFF FAIL only because `function` and `wakeup` were not yet on `signoff/pending`; with them listed, every failing
+item is open there and the verdict is SIGNOFF OPEN.
+
+| Row | Limit | Worst | Where | Range over corners and conditions | Status |
+|---|---|---|---|---|---|
+| Wrong decisions, all lanes, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (schematic) |
+| Wrong decisions, all lanes, both modes, 20 ps | 0 | 1 | slow | 0 to 1 | missed (schematic) |
+| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic) |
+| Systematic skew offset | 3 ps | 2.17 ps | slow, out-of-phase | 0.32 to 2.17 ps | met (schematic) |
+| Skew offset sigma, 30 samples | 4 ps | 12.3 ps | typical, out-of-phase | 11.6 to 12.3 ps | missed (schematic) |
+| Skew offset sigma, stretch | 2 ps | 12.3 ps | typical, out-of-phase | 11.6 to 12.3 ps | missed (stretch) |
+| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 2.98 ps | slow, out-of-phase | 0.77 to 2.98 ps | missed (schematic) |
+| Timing noise, estimate from .noise | 0.5 ps rms | 1.86 ps rms | slow | 1.38 to 1.86 ps rms | missed (stretch) |
+| Power-down release to only correct decisions | 150 ns | 159 ns | slow, -5 ps | 26 to 159 ns | missed (schematic) |
+| Bias start-up, release and supply ramps | 150 ns | 123.5 ns | slow | 75.9 to 123.5 ns | met (schematic) |
+| Active supply current, typical | 6 mA | 5.01 mA | typical | 5.01 mA | met (schematic) |
+| Power-down current, fast, 85 C, pins toggling | 5 uA | 0.99 uA | fast | 0.99 uA | met (schematic) |
+| Model against transistors | 1 ps | | | | not built |
+| Sequencer bench, reset, flow and slack | | | | | not built |
+
+The function bench printed a latency from the DQS pin to `lead` of 575 ps (typical), 766 ps (slow) and 459 ps
+(fast) in the same run. The planted fault (the DQS inputs of the conversion amplifier swapped) was caught by the
+`polarity` row.
 
 ## 2 Use
 

@@ -82,3 +82,35 @@ When `sel` moves to a lane with the opposite data, the multiplexer nodes share t
 selected attenuator, whose output then recovers with its own time constant. The DQ path was 80 ps early on the
 first strobe after the change and still 40 ps early 5 ns later (a direct run of the function bench at typical).
 The function bench now lets each newly selected lane settle for 8 strobes, and the datasheet gives that time.
+
+## 14 Out-of-phase offset of the converter over corners
+
+With one shared-source PMOS pair and a capacitor from the input to its common source, the out-of-phase flip
+point on `offset` was -4.1 ps (typical), -13.6 ps (slow) and -0.8 ps (fast). The capacitor value that nulls it at
+typical does not null it at slow, and above about 70 fF the typical figure jumped to -10 ps. A degenerated pair
+with split tails and no capacitor gave +3.7, +10.4 and +2.7 ps, the opposite sign and the opposite trend. The
+converter now holds both pairs on the same folding nodes, one third shared-source with 20 fF and two thirds
+degenerated, and `offset` reads -1.10, -2.17 and +0.32 ps out-of-phase (-0.90, +1.05, -0.66 ps in-phase).
+
+## 15 Supply ripple reached the attenuator output
+
+With 50 mV peak-to-peak at 100 MHz on vdda the out-of-phase flip point moved by 3 ps or more on `ripple` at
+typical. Probing crossing times along the path showed the shift already at the attenuator output. Three paths
+carried the ripple there: the multiplexer's NMOS gates, driven from vdda, couple through their gate capacitance;
+the converter's input devices, with their wells on vdda, couple through gate-to-well capacitance when off, which
+differs between a high and a low input; and the bias lines carry the ripple of their source mirrors into the
+converter tails, which couples through the input pair. The multiplexer now runs its gates from an RC-filtered rail,
+the converter's input devices sit in wells tied to their sources, and the converter's mirror gates take the bias
+line through 10 kohm and 1 pF. At one ripple phase the shift at the amplifier input went from 6.5 ps to 0.6 ps.
+
+## 16 Ripple bench started vref off its mean
+
+The operating point of the ripple bench saw the supply at its ripple phase, so vref started up to 4 mV off its
+mean and its filter took far longer than the run to recover. Both filter nodes now start at 0.175 vdd with `.ic`.
+
+## 17 Converter output stage drew current in power-down
+
+`cml2cmos` drew 172 uA in power-down on `current` at typical. Its power-down inverter had been left out when the
+stage was redrawn, so its enable net floated at mid-rail, and clamping the comparator output low opened a path from
+vdda through the mirror diode and both comparator devices. The inverter is back, and the output is now gated by
+a NAND with the comparator output left floating in power-down, which brings the cell to 31 pA.

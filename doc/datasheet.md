@@ -1,0 +1,103 @@
+# measureskew datasheet
+
+## 1 Description
+
+measureskew is a picosecond skew detector for the training logic of a DDR PHY, built as a hard macro on the SKY130
+PDK for a 1.62 to 1.98 V supply and -40 to 85 C. On every rising DQS edge it decides whether the selected DQ edge
+leads or lags DQS and reports the decision on `lead`. It compares the edges by time-to-voltage conversion: both are
+attenuated, selected and converted to CML by matched paths, a difference amplifier subtracts them while both are in
+transition, and a CML master-slave latch clocked from a replica of that amplifier resolves the difference. There is
+no flip-flop in the signal path.
+
+## 2 Ports
+
+The top-level subcircuit `measureskew` has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| `dq0` .. `dq7` | input | DQ lanes, CMOS levels from 0 to vdda, each loaded by a 100 kohm compensated divider and one pin stage |
+| `dqs` | input | DQS reference, loaded like a DQ lane |
+| `sel0` .. `sel2` | input | lane select, static CMOS, lane = sel0 + 2 sel1 + 4 sel2 |
+| `flip` | input | low for in-phase (rising DQ against rising DQS), high for out-of-phase (falling DQ against rising DQS) |
+| `pd` | input | power-down, high turns every current off |
+| `lead` | output | decision, CMOS, high when the DQ edge comes before the DQS edge, low in power-down |
+| `strobe` | output | CMOS copy of DQS through a glitch-free clock gate, low in power-down |
+| `vdda`, `vssa` | supply | 1.62 to 1.98 V |
+
+## 3 Operation
+
+Skew is the time of the DQ 50% crossing less that of the DQS 50% crossing at the pins. `lead` is high when the skew
+is negative. A decision is made on each rising DQS edge and appears on `lead` after the latency in section 4. The
+capture flip-flop in the benches takes `lead` on the next rising edge of `strobe`, one DQS period later.
+
+After `pd` falls the bias starts, the attenuators settle from the pin average to their mean, and `strobe` starts one
+to two DQS periods after release on a whole pulse. After a change of `sel`, the newly selected attenuator shares
+charge with the multiplexer nodes and recovers with a time constant near 10 ns, so the decisions of the first DQS
+periods after a lane change must be discarded. The function bench allows 9 periods (22.5 ns), which holds at the
+typical and fast corners, and at the slow corner one decision at 20 ps was still wrong there, so the PHY should
+discard the first vote after a lane change, as it does after any change of `sel`. A change of `flip` settles within
+one period.
+
+## 4 Characteristics
+
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/measureskew.toml`)
+on a clean clone on 2026-12-20, 65 minutes on 8 cores, with the circuits of this revision. Every figure is from the
+schematic netlists with junction areas and estimated wire loads; no block is drawn yet. The verdict of that run was
+SIGNOFF FAIL only because `function` and `wakeup` were not yet on `signoff/pending`; with them listed, every failing
+item is open there and the verdict is SIGNOFF OPEN.
+
+| Row | Limit | Worst | Where | Range over corners and conditions | Status |
+|---|---|---|---|---|---|
+| Wrong decisions, all lanes, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (schematic) |
+| Wrong decisions, all lanes, both modes, 20 ps | 0 | 1 | slow | 0 to 1 | missed (schematic) |
+| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic) |
+| Systematic skew offset | 3 ps | 2.17 ps | slow, out-of-phase | 0.32 to 2.17 ps | met (schematic) |
+| Skew offset sigma, 30 samples | 4 ps | 12.3 ps | typical, out-of-phase | 11.6 to 12.3 ps | missed (schematic) |
+| Skew offset sigma, stretch | 2 ps | 12.3 ps | typical, out-of-phase | 11.6 to 12.3 ps | missed (stretch) |
+| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 2.98 ps | slow, out-of-phase | 0.77 to 2.98 ps | missed (schematic) |
+| Timing noise, estimate from .noise | 0.5 ps rms | 1.86 ps rms | slow | 1.38 to 1.86 ps rms | missed (stretch) |
+| Power-down release to only correct decisions | 150 ns | 159 ns | slow, -5 ps | 26 to 159 ns | missed (schematic) |
+| Bias start-up, release and supply ramps | 150 ns | 123.5 ns | slow | 75.9 to 123.5 ns | met (schematic) |
+| Active supply current, typical | 6 mA | 5.01 mA | typical | 5.01 mA | met (schematic) |
+| Power-down current, fast, 85 C, pins toggling | 5 uA | 0.99 uA | fast | 0.99 uA | met (schematic) |
+| Model against transistors | 1 ps | | | | not built |
+| Sequencer bench, reset, flow and slack | | | | | not built |
+
+The function bench printed a latency from the DQS pin to `lead` of 575 ps (typical), 766 ps (slow) and 459 ps
+(fast) in the same run. The planted fault (the DQS inputs of the conversion amplifier swapped) was caught by the
+`polarity` row.
+
+## 5 Current budget
+
+The next table gives the supply current of the blocks at the typical corner, each from its block bench with 40 uA
+on each bias line, and of the whole detector from the `current` bench, where the bias lines carry 48 uA.
+
+| Block | Current | Bench |
+|---|---|---|
+| Converter (`lvc`), one of two | 0.50 mA | `block_lvc` |
+| Polarity cell, one of two | 0.32 mA | `block_polarity` |
+| Conversion amplifier | 0.51 mA | `block_tvc_amp` |
+| Latch and `cml2cmos` with their bias lines | 0.58 mA | `block_latch` |
+| `skew_core` and `cml2cmos` with seven bias lines | 2.74 mA | `block_core` |
+| Bias and vref, lines excluded | 0.29 mA | `block_bias` |
+| Whole detector, all pins toggling | 5.02 mA | `current` |
+
+## 6 Verification
+
+Each row of the specification is measured by a plain ngspice bench that drives the pins at 400 MHz with 300 ps
+edges through 50 ohm, loads `lead` and `strobe` with a sky130_fd_sc_hd flip-flop, and prints its figure. `signoff
+run` runs every bench at the three corners and the mismatch samples. The benches are listed below.
+
+| Bench | Row | What it does |
+|---|---|---|
+| `function` | `function_typical`, `function` | every lane in both modes at +20 and -20 ps after power-down release, 64 decisions |
+| `polarity` | `polarity` | four decisions at +5 or -5 ps in either mode |
+| `offset` | `offset`, `offset_sigma` | binary search of the flip point on lane 7 to 0.05 ps, one transient for each step |
+| `ripple` | `ripple` | the same search with 50 mV at 100 MHz on vdda at eight phases, against the search without ripple |
+| `wakeup` | `wakeup` | time from `pd` falling to the first strobe after which every decision is right |
+| `startup` | `bias_startup` | supply current within 5% and vref within 1 mV, after release and after 10 us and 100 ns ramps |
+| `current` | `active_current`, `pd_current` | vdda current over 16 strobes, and in power-down with all nine pins toggling |
+| `noise` | `noise` (stretch) | `.noise` at the latch input with both paths at their crossing, over the conversion slope |
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. Every figure comes from the
+schematic netlists with junction areas and estimated wire loads; no block is drawn yet.

@@ -1,0 +1,100 @@
+# measureskew design notes
+
+These notes record what the block benches print at the three corners, for the designer. They gate nothing. Every
+figure below comes from `make blocks` (`signoff sim` on each `block_*` bench at typical, slow and fast) run on
+2026-12-19 on the schematic netlists now in `cells/`, except the converter figures, which come from a re-run of
+`block_lvc` at the three corners the same day after its current probes were renamed. Block benches drive their
+blocks from ideal sources where the neighbouring block is not present (40 uA on each `ib`, an ideal vref).
+
+## 1 Front end
+
+The front end must delay a rising and a falling edge alike, because out-of-phase mode compares a falling DQ edge
+with a rising DQS edge. The next table lists what `block_mux` and `block_lvc` print. Rise against fall is the
+delay of a falling pin edge less that of a rising one, to the 50% point of the multiplexer output or the zero
+crossing of the converter output.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Multiplexer on-resistance at the crossing (ohm) | 159 | 176 | 163 |
+| Multiplexer path time constant (ps) | 15.2 | 17.9 | 14.6 |
+| Multiplexer rise against fall, pin to output (ps) | -1.20 | 0.15 | -1.95 |
+| Front end rise against fall, pin to converter output (ps) | -1.25 | -0.27 | -2.00 |
+| Front end delay, rising (ps) | 113.1 | 112.0 | 111.0 |
+| DQ lane 7 against DQS lane 0, rising (ps) | -0.011 | -0.013 | -0.010 |
+| Converter output slope at the crossing, rising (mV/ps) | 1.20 | 1.27 | 1.08 |
+| Converter pair current at the crossing, rising and falling input (uA) | 141, 152 | 121, 134 | 159, 166 |
+| Converter supply current, bias line excluded (mA) | 0.50 | 0.50 | 0.50 |
+
+The zero-crossing difference is not the detector's offset. The two converter pairs give the rising and falling
+outputs slightly different shapes, and the conversion amplifier samples near the peak of the difference, not at
+the zero crossing. The whole-detector `offset` bench is the figure that counts.
+
+## 2 Core
+
+The next table lists what `block_polarity`, `block_tvc_amp`, `block_latch` and `block_core` print. The core bench
+drives `skew_core` and `cml2cmos` with CML edges at +5 and -5 ps in both modes.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Polarity delay, either mode (ps) | 44.0 | 46.7 | 39.7 |
+| Polarity delay, in-phase against out-of-phase (ps) | 0.027 | 0.035 | 0.020 |
+| Polarity output slope (mV/ps) | 4.43 | 4.74 | 4.08 |
+| Conversion amplifier gain | 2.28 | 2.86 | 1.68 |
+| Conversion amplifier output common mode (V) | 1.34 | 1.13 | 1.56 |
+| Latch clock devices, drain to source (V) | 0.58 | 0.54 | 0.62 |
+| Latch clock to q (ps) | 113 | 110 | 114 |
+| Latch clock to `lead` (ps) | 398 | 424 | 382 |
+| Latch hysteresis (mV) | 5.8 | 5.8 | 5.8 |
+| Clock to conversion peak, mean and worst (ps) | 6.0, 8.8 | 7.8, 10.1 | 5.1, 7.5 |
+| Conversion slope at the clock edge (mV per ps of skew) | 6.58 | 7.40 | 5.16 |
+| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | 0 |
+| Core and `cml2cmos` current, bias lines included (mA) | 2.74 | 2.62 | 2.83 |
+
+The conversion amplifier's DC gain is below the 3 that the plan asks for. Its output while the edges overlap is set
+by tail current over the output node capacitance, and the conversion slope at the clock edge (5.2 to 7.4 mV/ps)
+is the figure that sets the offset budget. The slow-corner slope is short of the planned 10 mV/ps.
+
+## 3 Bias and strobe
+
+The next table lists what `block_bias` and `block_strobe` print.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Current of each bias line (uA) | 48.2 | 31.2 | 71.0 |
+| Bias supply current, lines excluded (mA) | 0.288 | 0.219 | 0.379 |
+| vref error against 0.175 vdda (mV) | -0.08 | -0.30 | 0.21 |
+| vref ripple, 50 mV peak-to-peak at 100 MHz on vdda (mV peak-to-peak) | 0.18 | 0.10 | 0.31 |
+| Settling after power-down release (ns) | 8.0 | 13.3 | 22.1 |
+| Settling after a 100 ns supply ramp (ns) | 103.9 | 136.0 | 76.6 |
+| Bias current in power-down (uA) | 0.74 | 0.62 | 0.91 |
+| Shortest strobe pulse over eight release phases (ps) | 1351 | 1419 | 1318 |
+| Strobe enable after release, fewest and most DQS periods | 1.37, 2.24 | 1.46, 2.34 | 1.19, 2.06 |
+
+The beta multiplier's current spans 31 to 71 uA over the corners, more than the 30 to 55 uA that the blocks were
+sized for, and its own current is 0.38 mA at the fast corner against a 0.35 mA budget. The strobe enable can land
+just past two DQS periods after release, because the pin stage and the gate add a quarter period to the second
+falling edge on which the enable is loaded. The strobe still starts on a whole pulse at every release phase.
+
+## 4 Run times
+
+The next table gives the wall time of each bench in the run of `.ci/run` on a clean clone on 2026-12-20, taken
+from its run folders, against the CPU budget of the plan at each corner. Each run used one thread, so wall time is
+close to CPU time, though eight runs shared the eight cores. The whole run took 65 minutes and 488 CPU minutes,
+over the 30 minutes aimed at. The longest single runs are the ripple searches (up to 26 minutes) and the function
+bench (20 minutes).
+
+| Bench | Runs at each corner | Seconds at each corner (typical, slow, fast) | Budget at each corner |
+|---|---|---|---|
+| function | 1 | 1192, 1217, 1212 | 600 s |
+| polarity | 4 | 299, 240, 209 | 180 s |
+| offset | 2 | 462, 529, 353 | 120 s |
+| offset, 30 samples of each mode at typical | 60 | 12138 in all | 3600 s |
+| ripple | 2 | 2793, 2891, 2247 | 750 s |
+| wakeup | 2 | 858, 785, 805 | 450 s |
+| startup | 1 | 166, 174, 172 | 100 s |
+| current | 1 at its corner | 249 (typical), 240 (fast) | 100 s |
+| noise | 1 | 20, 21, 19 | 100 s |
+
+The detector came to about 2.5 s per ns of transient against the 1.5 s assumed. It holds 490 MOS devices where
+350 were planned, 188 of them in the two multiplexers with their decoders. The planted fault re-ran
+the `polarity` row at three corners in 82 s of wall time.
