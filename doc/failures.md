@@ -114,3 +114,31 @@ mean and its filter took far longer than the run to recover. Both filter nodes n
 stage was redrawn, so its enable net floated at mid-rail, and clamping the comparator output low opened a path from
 vdda through the mirror diode and both comparator devices. The inverter is back, and the output is now gated by
 a NAND with the comparator output left floating in power-down, which brings the cell to 31 pA.
+
+## 18 Lane change still settling at the slow corner
+
+On the clean-clone run of 2026-12-20 the function bench made one wrong decision at the slow corner: lane 7 at
++20 ps, on the first read 22.5 ns after the change from lane 6. The attenuator disturbance of entry 13 decays more
+slowly there. No fix has been made yet. The row stands open, and the datasheet tells the PHY to discard the first
+vote after a lane change.
+
+## 19 Out-of-phase wake-up at the slow corner
+
+On the same run, at the slow corner with -5 ps out-of-phase, no decision was right through 155 ns after release.
+A direct run of that bench showed the latch output weak until about 80 ns, then vref stepping by 2.2 mV as the
+circuit came fully up and recovering over about 50 ns, which moves the out-of-phase flip point past 5 ps. The cause
+of the late turn-on has not been found yet. Every other corner and skew was valid within 89 ns.
+
+## 20 Offset sigma three times its limit
+
+The 30-sample mismatch run at typical gave a skew offset sigma of 12.3 ps out-of-phase and 11.6 ps in-phase,
+against 4 ps. The plan's budget assumed 2.1 ps. The converter input pairs are 1.2 and 2.4 um2 at L = 0.15 um, and
+the input slope at the pair is only 1.7 mV/ps, so a few mV of pair offset is several ps. No fix has been tried yet.
+Larger pairs will need the out-of-phase balance of entry 14 set again.
+
+## 21 Ripple attempts
+
+The ripple row is open after two recorded attempts. The first design moved the out-of-phase flip point by 3 ps or
+more at typical (the edge of the search window). The changes of entries 15 and 16 brought typical to 1.34 ps
+out-of-phase, but the clean-clone run still shows 0.77 to 2.98 ps over corners and modes, the worst at the slow
+corner out-of-phase, and 1.76 ps at typical in-phase. The remaining paths have not been traced.
