@@ -4,9 +4,10 @@
 
 .subckt polarity inp inn flip outp outn ib pd vdda vssa
 
-* bias diode and pd clamp
+* bias diode and pd clamp, L = 0.3 for mirror accuracy
 xmdio    ib     ib     vssa   vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpd     ib     pd     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail, 7 x 40 uA = 0.28 mA, 0.2 V or more at the slow corner
 xmtail   tail   ib     vssa   vssa  sky130_fd_pr__nfet_01v8 w=28 l=0.3 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * Both mode gates come from equal inverters, so the on gate sees the same
@@ -16,17 +17,17 @@ xmfn1    flipb  flip   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad
 xmfp2    flipd  flipb  vdda   vdda  sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfn2    flipd  flipb  vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* mode pair, full gate drive so it sits in triode
+* mode pair, full gate drive so it sits in triode, wide so it costs under 0.1 V
 xmsd     sd     flipb  tail   vssa  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmsx     sx     flipd  tail   vssa  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* signal quad, direct and crossed
+* signal quad, direct and crossed, 12 um at about 10 uA/um so the outputs carry 4 to 5 mV/ps
 xmq1     outn   inp    sd     vssa  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmq2     outp   inn    sd     vssa  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmq3     outp   inp    sx     vssa  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmq4     outn   inn    sx     vssa  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* loads
+* loads, 1 kohm for a 0.3 V swing at 0.28 mA
 xrlp     vdda   outp   vssa          sky130_fd_pr__res_high_po w=1.41 l=4
 xrln     vdda   outn   vssa          sky130_fd_pr__res_high_po w=1.41 l=4
 
