@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 """Writes benches/function_stimulus.inc: every lane in both modes at +20 and -20 ps."""
 
+import functools
 import sys
 from pathlib import Path
 
@@ -25,6 +26,7 @@ def steps():
     return [(flip, lane, skew) for lane in range(LANES) for flip in (0, 1) for skew in SKEWS_PS]
 
 
+@functools.lru_cache(maxsize=None)
 def schedule():
     """The step that each strobe runs, and the strobes read for each step."""
     plan, steps_of, reads = steps(), [], []

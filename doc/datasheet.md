@@ -69,8 +69,9 @@ The function bench printed a latency from the DQS pin to `lead` of 575 ps (typic
 
 ## 5 Current budget
 
-The next table gives the supply current of the blocks at the typical corner, each from its block bench with 40 uA
-on each bias line, and of the whole detector from the `current` bench, where the bias lines carry 48 uA.
+The next table gives the supply current of the blocks at the typical corner, each from its block bench in the
+`make blocks` run of 2026-12-19 with 40 uA on each bias line, and of the whole detector from the `current` bench
+in the clean-clone run of 2026-12-20, where the bias lines carry 48 uA.
 
 | Block | Current | Bench |
 |---|---|---|
@@ -80,7 +81,7 @@ on each bias line, and of the whole detector from the `current` bench, where the
 | Latch and `cml2cmos` with their bias lines | 0.58 mA | `block_latch` |
 | `skew_core` and `cml2cmos` with seven bias lines | 2.74 mA | `block_core` |
 | Bias and vref, lines excluded | 0.29 mA | `block_bias` |
-| Whole detector, all pins toggling | 5.02 mA | `current` |
+| Whole detector, all pins toggling | 5.01 mA | `current` |
 
 ## 6 Verification
 
