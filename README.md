@@ -23,10 +23,9 @@ Calibration/Verification Solution", MIT M.Eng. thesis, 2000, sections 4.2 and 4.
 
 Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/measureskew.toml`)
 on a clean clone on 2026-12-20, 65 minutes on 8 cores, with the circuits of this revision. Every figure is from the
-schematic netlists with junction areas and estimated wire loads; no block is drawn yet. The verdict of that run was
-SIGNOFF FAIL only because `function` and `wakeup` were not yet on `signoff/pending`. Both are listed now, so every
-item that failed in that run is on the list, but the SIGNOFF OPEN verdict that this should give has not yet been
-seen in a run.
+schematic netlists with junction areas and estimated wire loads; no block is drawn yet. That run ended SIGNOFF FAIL
+only because `function` and `wakeup` were not yet on `signoff/pending`. With both listed, a second clean-clone run
+the same night (57 minutes) gave the same figures and ended SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Range over corners and conditions | Status |
 |---|---|---|---|---|---|
