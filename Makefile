@@ -7,7 +7,7 @@ BLOCKS   := block_mux block_lvc block_polarity block_tvc_amp block_latch block_c
 CORNERS  := typical,slow,fast
 SKEWS    := -20,-5,5,20
 
-.PHONY: all setup stimulus demo test unit signoff blocks clean
+.PHONY: all setup stimulus demo test unit signoff blocks lanes clean
 
 all: stimulus
 
@@ -20,7 +20,9 @@ setup:
 # generated bench input
 stimulus: benches/function_stimulus.inc
 
-benches/function_stimulus.inc: benches/function_stimulus.py
+stimulus: benches/function_lanes_stimulus.inc
+
+benches/function_stimulus.inc benches/function_lanes_stimulus.inc &: benches/function_stimulus.py
 	python3 $<
 
 # whole detector at typical over a default skew sweep, both modes
@@ -43,6 +45,10 @@ signoff: setup stimulus
 # block benches at every corner, for the design notes
 blocks:
 	@for bench in $(BLOCKS); do signoff sim signoff/measureskew.toml $$bench --corner $(CORNERS); done
+
+# every lane in both modes at every corner, too long for CI; its results go in the design notes
+lanes: setup stimulus
+	signoff sim signoff/measureskew.toml function_lanes --corner $(CORNERS)
 
 clean:
 	rm -rf build

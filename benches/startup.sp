@@ -29,13 +29,20 @@ vsel2 sel2 0 0
 vflip flip 0 0
 
 .tran {stop/4000} {stop}
-.save i(vdda) v(xdut.vref)
+.save i(vdda) v(vdda) v(xdut.vref) v(xdut.bias_ok)
 
 .control
 * every vector is made before the first run, so it outlives each run's plot
 let bias_ns = 0
 let begin = 0
 let settled = 0
+let dead = 0
+
+* A bias that never starts has no settling edge to find, so each run's end
+* state is held to the bands of a running bias first.
+let current_least = 1.5e-3
+let current_most = 12e-3
+let vref_band = 5e-3
 
 * power-down release with the supply up, then 10 us and 100 ns ramps with pd low
 let case = 0
@@ -66,6 +73,24 @@ while case < 3
   let last = length(time) - 1
   let current_end = i(vdda)[last]
   let vref_end = v(xdut.vref)[last]
+  let ok_end = v(xdut.bias_ok)[last]
+  let vdd_end = v(vdda)[last]
+  if abs(current_end) < current_least
+    echo "startup: case $&case ends with $&current_end A on vdda, below the band of a running bias"
+    let dead = 1
+  end
+  if abs(current_end) > current_most
+    echo "startup: case $&case ends with $&current_end A on vdda, above the band of a running bias"
+    let dead = 1
+  end
+  if abs(vref_end - 0.175 * vdd_end) > vref_band
+    echo "startup: case $&case ends with vref at $&vref_end V, outside 0.175 vdd +- 5 mV"
+    let dead = 1
+  end
+  if ok_end < vdd_end / 2
+    echo "startup: case $&case ends with bias_ok low"
+    let dead = 1
+  end
   let current_error = abs(i(vdda) - current_end) - 0.05 * abs(current_end)
   let vref_error = abs(v(xdut.vref) - vref_end) - 1e-3
   let settle_current = begin
@@ -82,6 +107,10 @@ while case < 3
   let case = case + 1
 end
 
+* a bias that did not come up has no start-up time, so the figure fails
+if dead > 0
+  let bias_ns = 1e4
+end
 print bias_ns
 .endc
 

@@ -32,10 +32,10 @@ run
 let threshold = v(vccd)[0] / 2
 let wanted = v(expected)[0]
 
-* walk back from the last strobe read (155 ns) to the first wrong decision
+* walk back from the last strobe (152.5 ns, read at 156 ns) to the first wrong decision
 let strobe = 60
 let valid = 1
-let first_good = 160e-9
+let first_good = -1
 while strobe >= 0
   let rise = 2.5e-9 + strobe * 2.5e-9
   let read = rise + 3.5e-9
@@ -54,7 +54,14 @@ while strobe >= 0
   let strobe = strobe - 1
 end
 
-let valid_ns = (first_good - 1.05e-9) * 1e9
+* A wrong last decision leaves the walk on the edge of its window, and no
+* lasting valid decision was seen, so the figure fails.
+if first_good < 0
+  echo "wakeup: the decision of the last strobe, at 152.5 ns, was wrong, so no lasting valid decision was seen in the run"
+  let valid_ns = 1e4
+else
+  let valid_ns = (first_good - 1.05e-9) * 1e9
+end
 print valid_ns
 .endc
 

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 """Each bench's search or settling code runs unchanged on an ideal stand-in for the detector."""
 
+import io
+import math
 import re
 import subprocess
 import sys
@@ -17,6 +19,7 @@ DETECTOR = re.compile(r"(?im)^\.include\s+(harness\.inc|\.\./cells/\S+)\s*$")
 
 sys.path.insert(0, str(BENCHES))
 import function_stimulus  # noqa: E402
+import skew_search  # noqa: E402
 
 
 def run_bench(tmp_path, bench, fake, **params):
@@ -43,16 +46,79 @@ def run_bench(tmp_path, bench, fake, **params):
 # Flip-point search
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("flip_true", [3.7, -6.2, 0.6])
-def test_offset_finds_a_known_flip_point(tmp_path, flip_true):
-    values, log = run_bench(tmp_path, "offset.sp", "fake_flip.inc", flip_true=flip_true)
-    assert values["offset_ps"] == pytest.approx(flip_true, abs=0.05), log
-    assert values["offset_abs_ps"] == pytest.approx(abs(flip_true), abs=0.05), log
+def stand_in(flips, band=0.0, slope=0.028, saturation=0.3, shift=None, figure_offset=0.0):
+    """An ideal detector for skew_search: flip point per test strobe, moved by band/2 toward the history.
+
+    The figure is a saturating line, positive (lead) below its zero, which sits figure_offset ps past the
+    flip point of the decisions.
+    """
+    calls = []
+
+    def simulate(pattern, ripple=None, aggressors=True):
+        calls.append(pattern)
+        results = []
+        for index, strobe in enumerate(pattern.tests):
+            history, skew = pattern.skews[strobe - 1], pattern.skews[strobe]
+            flip_point = flips[min(index, len(flips) - 1)] + (band / 2 if history < 0 else -band / 2)
+            if ripple and shift:
+                flip_point += shift((ripple[2] + 180 * index) % 360)
+            figure = saturation * math.tanh(slope * (flip_point + figure_offset - skew) / saturation)
+            results.append((figure, 1.0 if skew < flip_point else -1.0))
+        return results
+
+    simulate.calls = calls
+    return simulate
 
 
-def test_offset_fails_without_the_capture_output(tmp_path):
-    values, log = run_bench(tmp_path, "offset.sp", "fake_no_capture.inc", flip_true=1.0)
-    assert re.search(r"(?i)error.*capq|capq.*(no such|not available)", log), log
+@pytest.mark.parametrize("flip_true", [3.7, -6.2, 0.6, -31.0])
+def test_offset_finds_a_known_flip_point(flip_true):
+    figures = skew_search.offset_bench(stand_in([flip_true, flip_true]), 0, sample=False, log=io.StringIO())
+    assert figures["after_lag_ps"] == pytest.approx(flip_true, abs=0.03)
+    assert figures["after_lead_ps"] == pytest.approx(flip_true, abs=0.03)
+    assert figures["offset_abs_ps"] == pytest.approx(abs(flip_true), abs=0.03)
+
+
+@pytest.mark.parametrize("flip_true", [3.7, -6.2, 0.6, -31.0])
+def test_offset_sample_finds_a_known_flip_point(flip_true):
+    figures = skew_search.offset_bench(stand_in([flip_true]), 1, sample=True, log=io.StringIO())
+    assert figures["offset_ps"] == pytest.approx(flip_true, abs=0.03)
+    assert "hysteresis_ps" not in figures
+
+
+@pytest.mark.parametrize("figure_offset", [0.04, -0.04])
+def test_offset_follows_the_decisions_where_the_figure_disagrees(figure_offset):
+    # the figure's zero sits 0.04 ps off the flip point, as the latch's kickback leaves it at the slow corner
+    figures = skew_search.offset_bench(stand_in([-2.9, -2.9], figure_offset=figure_offset), 1, sample=False,
+                                       log=io.StringIO())
+    assert figures["after_lag_ps"] == pytest.approx(-2.9, abs=skew_search.TOLERANCE_PS)
+    assert figures["runs"] <= 9
+
+
+@pytest.mark.parametrize("centre, worst", [(0.5, 1.35), (-0.5, -1.35)])
+def test_offset_takes_the_history_of_larger_magnitude(centre, worst):
+    # after a leading strobe the flip point sits 0.85 ps lower, after a lagging one 0.85 ps higher
+    simulate = stand_in([centre, centre], band=-1.7)
+    figures = skew_search.offset_bench(simulate, 0, sample=False, log=io.StringIO())
+    assert figures["after_lag_ps"] == pytest.approx(centre + 0.85, abs=0.03)
+    assert figures["after_lead_ps"] == pytest.approx(centre - 0.85, abs=0.03)
+    assert figures["hysteresis_ps"] == pytest.approx(-1.7, abs=0.05)
+    assert figures["offset_ps"] == pytest.approx(worst, abs=0.03)
+
+
+@pytest.mark.parametrize("flip_true", [57.0, -80.0])
+def test_offset_outside_its_window_fails_and_says_why(flip_true):
+    log = io.StringIO()
+    figures = skew_search.offset_bench(stand_in([flip_true, flip_true]), 0, sample=False, log=log)
+    assert figures["offset_abs_ps"] > 3.0
+    assert "window" in log.getvalue()
+
+
+def test_search_fails_on_decisions_that_are_not_monotonic():
+    # a lag at +1 ps and a lead at +2 ps: the decisions cross the wrong way
+    search = skew_search.Search()
+    search.take(1.0, -0.01, False)
+    with pytest.raises(skew_search.RunFailed, match="not monotonic"):
+        search.take(2.0, 0.01, True)
 
 
 # ----------------------------------------------------------------------------
@@ -60,11 +126,85 @@ def test_offset_fails_without_the_capture_output(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("shift_a, shift_b, worst", [(0.8, -1.3, 1.3), (-1.3, 0.8, 1.3), (1.7, 0.4, 1.7)])
-def test_ripple_takes_the_largest_shift(tmp_path, shift_a, shift_b, worst):
-    values, log = run_bench(tmp_path, "ripple.sp", "fake_ripple.inc", flip_true=-2.1, phase_a=90, phase_b=270,
-                            shift_a=shift_a, shift_b=shift_b)
-    assert values["quiet"] == pytest.approx(-2.1, abs=0.05), log
-    assert values["shift_ps"] == pytest.approx(worst, abs=0.06), log
+def test_ripple_takes_the_largest_shift(shift_a, shift_b, worst):
+    shifts = {90.0: shift_a, 270.0: shift_b}
+    simulate = stand_in([-2.1, -2.0], shift=lambda degrees: shifts.get(degrees, 0.2))
+    figures = skew_search.ripple_bench(simulate, 1, 50, 100, log=io.StringIO())
+    assert figures["quiet_ps"] == pytest.approx(-2.1, abs=0.03)
+    assert figures["shift_ps"] == pytest.approx(worst, abs=0.05)
+
+
+def test_ripple_phases_cover_eight_points_from_a_supply_at_vdd():
+    simulate = stand_in([0.0, 0.0])
+    skew_search.ripple_bench(simulate, 0, 50, 100, log=io.StringIO())
+    text = skew_search.deck(simulate.calls[-1], NETLIST, "header.spice", "capture.spice", ripple=(50, 100, 45.0))
+    source = re.search(r"(?m)^bvdda vdda 0 v=(.*)$", text)[1]
+    assert "min(1, max(0, (time - 0.5n) / 2n))" in source
+
+
+# ----------------------------------------------------------------------------
+# Search stimulus and logs
+# ----------------------------------------------------------------------------
+
+NETLIST = CASES / "skew_core_schematic.spice"
+
+
+def crossings(points, level):
+    """Rising and falling crossings of a PWL list of (time, level) pairs, levels given as strings or numbers."""
+    value = lambda word: {"{vdd}": 1.8, "{vdd/2}": 0.9}.get(word, word)
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        v0, v1 = float(value(v0)), float(value(v1))
+        if (v0 - level) * (v1 - level) < 0:
+            found.append((t0 + (t1 - t0) * (level - v0) / (v1 - v0), v1 > v0))
+    return found
+
+
+@pytest.mark.parametrize("flip", [0, 1])
+def test_search_stimulus_puts_each_skew_on_its_strobe(flip):
+    skews = [60.0, -3.25, -60.0, 7.5]
+    dqs = [time for time, rising in crossings(skew_search.pin_points([0.0] * 4, False), 0.9) if rising]
+    dq = crossings(skew_search.pin_points(skews, bool(flip)), 0.9)
+    compared = [time for time, rising in dq if rising != bool(flip)]
+    assert len(dqs) == 4 and len(compared) == 4
+    for strobe, skew in enumerate(skews):
+        assert dqs[strobe] == pytest.approx(skew_search.crossing(strobe))
+        assert compared[strobe] - dqs[strobe] == pytest.approx(skew * 1e-12, abs=1e-16)
+
+
+def test_core_nodes_follow_the_extracted_names():
+    schematic = "\n".join([".subckt skew_core a b", "xlat dp dn clkp clkn qp qn ib7 pd vdda vssa cml_latch", ".ends"])
+    extracted = "\n".join([".subckt skew_core a b", "X0 xlat_mp xlat_mn vssa vssa sky130_fd_pr__nfet_01v8", ".ends"])
+    assert skew_search.core_node(schematic, "xlat.mp") == "xdut.xcore.xlat.mp"
+    assert skew_search.core_node(extracted, "xlat.mp") == "xdut.xcore.xlat_mp"
+    assert skew_search.core_node(extracted, "clkp") == "xdut.xcore.clkp"
+
+
+def test_search_log_without_a_measure_fails():
+    with pytest.raises(skew_search.RunFailed, match="master_1"):
+        skew_search.parse("clock_0 = 5.39e-09\nmaster_0 = 1e-3\nslave_0 = 0.4\n", ["master_0", "master_1"])
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed", "Transient op started"])
+def test_failed_operating_point_voids_a_run(tmp_path, line):
+    with pytest.raises(skew_search.RunFailed, match="operating point"):
+        skew_search.check_log(f"Note: Starting dynamic gmin stepping\n{line}\n")
+    log = tmp_path / "run.log"
+    log.write_text(f"Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n{line}\n")
+    done = subprocess.run([sys.executable, str(BENCHES / "check_op.py"), str(log)], capture_output=True, text=True)
+    assert done.returncode == 1 and "operating point failed" in done.stderr
+
+
+def test_solved_operating_point_passes(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Source stepping completed\n")
+    assert subprocess.run([sys.executable, str(BENCHES / "check_op.py"), str(log)]).returncode == 0
+    skew_search.check_log(log.read_text())
+
+
+def test_missing_log_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(BENCHES / "check_op.py"), str(tmp_path / "run.log")], capture_output=True, text=True)
+    assert done.returncode == 1
 
 
 # ----------------------------------------------------------------------------
@@ -84,6 +224,13 @@ def test_wakeup_restarts_after_a_late_wrong_decision(tmp_path):
     assert values["valid_ns"] == pytest.approx(100 - 1.05, abs=0.01), log
 
 
+def test_wakeup_with_a_wrong_last_decision_fails_and_says_why(tmp_path):
+    # the read at 156 ns belongs to the last strobe of the run (152.5 ns), so no decision lasts
+    values, log = run_bench(tmp_path, "wakeup.sp", "fake_wakeup.inc", skew_ps=5, good_from="62n", bad_at="156n")
+    assert values["valid_ns"] > 150, log
+    assert "no lasting valid decision" in log, log
+
+
 # ----------------------------------------------------------------------------
 # Start-up: the slower of current and vref, over the three cases
 # ----------------------------------------------------------------------------
@@ -92,6 +239,12 @@ def test_startup_takes_the_slowest_case_and_quantity(tmp_path):
     # vref lags a 100 ns ramp by 20 ns, so it needs 20 ns * ln(62.6 mV / 1 mV) after the ramp
     values, log = run_bench(tmp_path, "startup.sp", "fake_startup.inc")
     assert values["bias_ns"] == pytest.approx(20 * 4.137, abs=1.5), log
+
+
+def test_startup_of_a_dead_bias_fails(tmp_path):
+    values, log = run_bench(tmp_path, "startup.sp", "fake_startup_dead.inc")
+    assert values["bias_ns"] > 150, log
+    assert "bias_ok low" in log and "below the band" in log, log
 
 
 # ----------------------------------------------------------------------------
@@ -112,34 +265,40 @@ def parse_pwl(text, name):
     return [(float(time[:-1]) * 1e-12 if time.endswith("p") else float(time), value == "{vdd}") for time, value in zip(words[::2], words[1::2])]
 
 
-def test_function_stimulus_puts_each_step_on_its_lane():
-    text = function_stimulus.generate()
+LANE_SETS = list(function_stimulus.FILES)
+
+
+@pytest.mark.parametrize("lanes", LANE_SETS)
+def test_function_stimulus_puts_each_step_on_its_lane(lanes):
+    text = function_stimulus.generate(lanes)
     dqs = parse_pwl(text, "vdqs")
-    lanes = [parse_pwl(text, f"vdq{lane}") for lane in range(8)]
+    pins = [parse_pwl(text, f"vdq{lane}") for lane in range(8)]
     selects = [parse_pwl(text, f"vsel{bit}") for bit in range(3)]
     flip_pin = parse_pwl(text, "vflip")
-    for index, (flip, lane, skew) in enumerate(function_stimulus.steps()):
-        strobe = function_stimulus.schedule()[1][index][-1]
+    for index, (flip, lane, skew) in enumerate(function_stimulus.steps(lanes)):
+        strobe = function_stimulus.schedule(lanes)[1][index][-1]
         edge = function_stimulus.FIRST_EDGE + strobe * function_stimulus.PERIOD
         start = edge - function_stimulus.PERIOD / 4
         assert crossing(dqs, start) == pytest.approx((edge, True))
-        time, rising = crossing(lanes[lane], start)
+        time, rising = crossing(pins[lane], start)
         assert time - edge == pytest.approx(skew * 1e-12, abs=1e-15)
         assert rising == (flip == 0)
         other = (lane + 1) % 8
-        assert crossing(lanes[other], start)[1] == (flip == 1)
+        assert crossing(pins[other], start)[1] == (flip == 1)
         level = lambda points: [high for time, high in points if time <= edge][-1]
         assert [level(pins) for pins in selects] == [bool(lane >> bit & 1) for bit in range(3)]
         assert level(flip_pin) == bool(flip)
 
 
-def test_function_reads_expect_lead_for_negative_skew():
-    text = function_stimulus.generate()
+@pytest.mark.parametrize("lanes", LANE_SETS)
+def test_function_reads_expect_lead_for_negative_skew(lanes):
+    text = function_stimulus.generate(lanes)
     terms = re.findall(r"abs\((\d)-floor\((q(\d\d)_\d)/vccd", text)
-    assert len(terms) == 2 * len(function_stimulus.steps())
+    assert len(terms) == 2 * len(function_stimulus.steps(lanes))
     for expected, _, step in terms:
-        assert int(expected) == int(function_stimulus.steps()[int(step)][2] < 0)
+        assert int(expected) == int(function_stimulus.steps(lanes)[int(step)][2] < 0)
 
 
-def test_function_stimulus_is_committed_as_generated():
-    assert (BENCHES / "function_stimulus.inc").read_text() == function_stimulus.generate()
+@pytest.mark.parametrize("lanes", LANE_SETS)
+def test_function_stimulus_is_committed_as_generated(lanes):
+    assert (BENCHES / function_stimulus.FILES[lanes]).read_text() == function_stimulus.generate(lanes)

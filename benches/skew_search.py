@@ -1,0 +1,482 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# skew_search.py    flip-point searches on the whole detector
+# ----------------------------------------------------------------------------
+"""Flip-point searches for the offset and ripple benches.
+
+Each transient holds a few strobes. A history strobe at a large skew of a known sign sets the latch's
+previous decision, and the test strobe after it is read twice: the master difference of the latch at its
+clock crossing, a continuous figure that carries the sign of the decision, and the settled slave output,
+which is the decision itself. A bracketing search (regula falsi, Illinois variant) on the continuous
+figure chooses the next skew, one search for each test strobe of the run, and the reported flip point is
+the zero of that figure inside a bracket whose two ends were decided lead and lag.
+
+    python3 benches/skew_search.py offset     (the signoff command bench; reads SIGNOFF_* from the environment)
+    python3 benches/skew_search.py ripple
+"""
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------------
+# Timing of the stimulus
+# ----------------------------------------------------------------------------
+
+PERIOD = 2.5e-9
+RAMP = 375e-12                 # 0 to 100 %, so 300 ps from 10 to 90 %
+FIRST_RISE = 2.5e-9            # ramp start of the first rising DQS edge
+HALF_STEP = 1.0e-9             # pins start at vdd/2 and step to their low level here
+HISTORY_PS = 60.0              # history strobes sit this far past any flip point searched
+WINDOW_PS = 50.0               # searched skews lie within this much of zero
+TOLERANCE_PS = 0.05            # bracket width at which a search ends
+PAIR_TOLERANCE_PS = 2.1        # the same for a search with two trials a run, interpolated inside
+PAIR_SPREAD_PS = 1.0           # those two trials stand this far either side of the expected flip point
+MAX_RUNS = 12                  # transients for one search, the two window ends included
+READ_AFTER = 0.50e-9           # slave output read this long after the latch clock crosses
+STOP_AFTER = 1.00e-9           # transient ends this long after the last DQS edge read
+MAX_STEP_PS = 25              # transient step cap; 2 ps moved the figure by under 0.01 ps at typical
+CLOCK_WINDOW = 0.4e-9          # the latch clock reaches its high level within this after crossing
+CLOCK_SWITCHED = 0.95          # the master is read once the clock has reached this share of its high level
+
+
+def crossing(strobe):
+    """50 % crossing of rising DQS edge number strobe (0 is the first)."""
+    return FIRST_RISE + strobe * PERIOD + RAMP / 2
+
+
+@dataclasses.dataclass
+class Pattern:
+    """Per-strobe skews of one transient. None in tests marks a history strobe; the rest are test strobes."""
+
+    flip: int
+    skews: list            # ps, one for each strobe
+    tests: list            # indices of the test strobes
+
+    @property
+    def stop(self):
+        return crossing(len(self.skews) - 1) + STOP_AFTER
+
+
+def pwl(name, node, points):
+    """A PWL source from (time, level) pairs."""
+    words = " ".join(f"{time * 1e12:.4f}p {level}" for time, level in points)
+    return f"{name} {node} 0 pwl({words})"
+
+
+def pin_points(skews, inverted, vdd="{vdd}"):
+    """Rising edge at crossing(k) + skew_k and falling edge half a period later, or the reverse when inverted.
+
+    Both edges of a period move with that period's skew, so the duty cycle stays 50 %.
+    """
+    high, low = (0, vdd) if inverted else (vdd, 0)
+    points = [(0.0, "{vdd/2}"), (HALF_STEP, "{vdd/2}"), (HALF_STEP + RAMP / 2, low)]
+    for strobe, skew in enumerate(skews):
+        shift = skew * 1e-12
+        rise = FIRST_RISE + strobe * PERIOD + shift
+        fall = rise + PERIOD / 2
+        points += [(rise, low), (rise + RAMP, high), (fall, high), (fall + RAMP, low)]
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def core_node(netlist_text, path):
+    """Name of a node inside skew_core: xcore.xlat.mp on the schematic, xcore.xlat_mp once extracted flat."""
+    core = re.search(r"(?ims)^\.subckt\s+skew_core\b.*?^\.ends", netlist_text)
+    flat = bool(core) and not re.search(r"(?im)^x\S*\s.*\bcml_latch\s*$", core[0])
+    head, _, rest = path.partition(".")
+    return f"xdut.xcore.{head}_{rest}" if flat and rest else f"xdut.xcore.{path}"
+
+
+CAPTURE_CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def kit_cell(name):
+    """The subcircuit of one standard cell, taken from the kit's SPICE for the capture load of harness.inc."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library.read_text())
+    if not found:
+        raise RunFailed(f"{name} is not in {library}")
+    return found[0] + "\n"
+
+
+def deck(pattern, netlist, header, capture, ripple=None, aggressors=True):
+    """One transient of the detector; ripple is (mvpp, mhz, degrees at the first test strobe) or None."""
+    netlist_text = Path(netlist).read_text()
+    master_p, master_n = core_node(netlist_text, "xlat.mp"), core_node(netlist_text, "xlat.mn")
+    clock_p, clock_n = core_node(netlist_text, "clkp"), core_node(netlist_text, "clkn")
+    lines = [
+        "skew search transient",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{capture}"',
+        f'.include "{ROOT}/cells/skew_core.spice"',
+        f'.include "{ROOT}/cells/measureskew.spice"',
+        f'.include "{ROOT}/benches/harness.inc"',
+        "vssa vssa 0 0",
+    ]
+
+    # supply, with the ripple faded in over 2 ns from 0.5 ns so the operating point sees vdd itself
+    if ripple:
+        mvpp, mhz, degrees = ripple
+        start = crossing(pattern.tests[0])
+        phase = math.radians(degrees) - 2 * math.pi * mhz * 1e6 * start
+        lines.append(f"bvdda vdda 0 v={{vdd}} + {mvpp * 0.5e-3:g} * sin({2 * math.pi * mhz * 1e6:.6e} * time + {phase:.6f})"
+                     " * min(1, max(0, (time - 0.5n) / 2n))")
+    else:
+        lines.append("vdda vdda 0 {vdd}")
+
+    # pins: DQS, lane 7 at the pattern's skews, the idle lanes at rest or with the opposite data
+    flip = pattern.flip
+    lines.append(pwl("vdqs", "s_dqs", pin_points([0.0] * len(pattern.skews), False)))
+    lines.append(pwl("vdq7", "s_dq7", pin_points(pattern.skews, bool(flip))))
+    for lane in range(7):
+        if aggressors:
+            lines.append(pwl(f"vdq{lane}", f"s_dq{lane}", pin_points(pattern.skews, not flip)))
+        else:
+            lines.append(f"vdq{lane} s_dq{lane} 0 0")
+    lines += ["vsel0 sel0 0 {vdd}", "vsel1 sel1 0 {vdd}", "vsel2 sel2 0 {vdd}", f"vflip flip 0 {{{flip}*vdd}}", "vpd pd 0 0"]
+
+    lines += [f".tran {MAX_STEP_PS:g}p {pattern.stop * 1e12:.1f}p",
+              f".save v({master_p}) v({master_n}) v({clock_p}) v({clock_n}) v(xdut.qp) v(xdut.qn)",
+              ".control", "run",
+              f"let master = v({master_p}) - v({master_n})",
+              f"let clock = v({clock_p}) - v({clock_n})",
+              "let slave = v(xdut.qp) - v(xdut.qn)"]
+    for index, strobe in enumerate(pattern.tests):
+        begin = crossing(strobe) - PERIOD / 4
+        lines += [f"meas tran clock_{index} when clock=0 rise=1 from={begin * 1e12:.1f}p",
+                  f"let top_{index} = clock_{index} + {CLOCK_WINDOW:.4e}",
+                  f"meas tran high_{index} max clock from=$&clock_{index} to=$&top_{index}",
+                  f"let switched_{index} = {CLOCK_SWITCHED} * high_{index}",
+                  f"meas tran late_{index} when clock=$&switched_{index} rise=1 from=$&clock_{index}",
+                  f"let read_{index} = clock_{index} + {READ_AFTER:.4e}",
+                  f"meas tran master_{index} find master at=$&late_{index}",
+                  f"meas tran slave_{index} find slave at=$&read_{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Running ngspice
+# ----------------------------------------------------------------------------
+
+class RunFailed(Exception):
+    pass
+
+
+OP_FAILED = re.compile(r"source stepping failed|Transient op started|Transient op failed")
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector")
+
+
+def parse(text, names):
+    """The values of the named measures in an ngspice log; any missing one fails."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        if not found:
+            raise RunFailed(f"the measure {name} is missing from the ngspice log")
+        values[name] = float(found[-1])
+    return values
+
+
+def check_log(text):
+    """A run whose operating point failed starts its transient from an unsolved state, so it fails."""
+    if OP_FAILED.search(text):
+        raise RunFailed("the operating point failed (gmin and source stepping), so the run's decisions are numerical noise")
+    if match := ERROR.search(text):
+        raise RunFailed(f"ngspice: {match.group(0).strip()}")
+
+
+class Simulator:
+    """Runs one transient in its own folder under the bench's run folder and returns its figures."""
+
+    def __init__(self, folder, netlist, header, log):
+        self.folder, self.netlist, self.header, self.log = Path(folder), netlist, header, log
+        self.count = 0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.capture = self.folder / "capture.spice"
+        self.capture.write_text(kit_cell(CAPTURE_CELL))
+
+    def __call__(self, pattern, ripple=None, aggressors=True):
+        self.count += 1
+        place = self.folder / f"run{self.count:03d}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "run.sp").write_text(deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors))
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        (place / "run.log").write_text(text)
+        if done.returncode != 0:
+            raise RunFailed(f"ngspice exited with {done.returncode} in {place}")
+        check_log(text)
+        names = [f"{kind}_{index}" for index in range(len(pattern.tests)) for kind in ("clock", "master", "slave")]
+        values = parse(text, names)
+        results = [(values[f"master_{index}"], values[f"slave_{index}"]) for index in range(len(pattern.tests))]
+        print(f"run {self.count}: flip={pattern.flip} skews={pattern.skews} ->"
+              + "".join(f" ({master * 1e3:+.2f} mV, {'lead' if slave > 0 else 'lag'})" for master, slave in results),
+              file=self.log, flush=True)
+        return results
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+class WindowEdge(Exception):
+    pass
+
+
+FIRST_STEP_PS = 6.0            # second trial skew, from zero toward the flip point
+
+
+@dataclasses.dataclass
+class Search:
+    """A secant search that turns into a regula falsi bracket once both decisions have been seen.
+
+    The figure is the latch's master difference once its clock has fully switched: positive for lead,
+    negative for lag, and close to linear over several ps either side of the flip point.
+    """
+
+    points: list = dataclasses.field(default_factory=list)     # (skew, figure, lead)
+    done: bool = False
+    tolerance: float = TOLERANCE_PS
+    start: float = 0.0             # first trial skew
+    slope: float = 0.0             # figure per ps near the flip point, where already known (negative)
+
+    def bracket(self):
+        leads = [point for point in self.points if point[2]]
+        lags = [point for point in self.points if not point[2]]
+        if not leads or not lags:
+            return None
+        low, high = max(leads), min(lags)
+        if low[0] >= high[0]:
+            raise RunFailed(f"the decisions are not monotonic in skew: lead at {low[0]:+.4f} ps, lag at {high[0]:+.4f} ps")
+        return low, high
+
+    def next(self):
+        if not self.points:
+            return self.start
+        bracket = self.bracket()
+        if bracket is None:
+            skew, figure, lead = self.points[-1]
+            if len(self.points) == 1 and self.slope < 0:
+                guess = skew - figure / self.slope + (0.4 if lead else -0.4) * TOLERANCE_PS
+            elif len(self.points) == 1:
+                guess = skew + (FIRST_STEP_PS if lead else -FIRST_STEP_PS)
+            else:
+                (skew0, figure0, _), (skew1, figure1, _) = self.points[-2], self.points[-1]
+                slope = (figure1 - figure0) / (skew1 - skew0) if skew1 != skew0 else 0.0
+                # the figure falls with skew; overshoot the estimate so the next run decides the other way
+                guess = skew1 - figure1 / slope if slope < 0 else skew1 + (2 * FIRST_STEP_PS if lead else -2 * FIRST_STEP_PS)
+                guess += 0.25 if lead else -0.25
+            if abs(skew) >= WINDOW_PS and (skew > 0) == lead:
+                raise WindowEdge(f"the decision at {skew:+.2f} ps, the window's edge, was {'lead' if lead else 'lag'}")
+            return min(max(guess, -WINDOW_PS), WINDOW_PS)
+        (low, f_low, _), (high, f_high, _) = bracket
+        # Close to the flip point the figure can still carry the latch's kickback, so its zero may sit a
+        # little past the flip point. A run whose figure disagrees with its decision lies in that strip:
+        # the next trial steps across it, and a bracket of a few tolerances is halved.
+        skew, figure, lead = self.points[-1]
+        if not self.agrees(self.points[-1]):
+            slope = self.slope or self.measured_slope() or -1e-3
+            step = max(2 * self.tolerance, 2 * abs(figure / slope))
+            guess = skew + step if lead else skew - step
+            return guess if low < guess < high else (low + high) / 2
+        if high - low < 4 * self.tolerance:
+            return (low + high) / 2
+        f_low, f_high = self.weights(bracket)
+        root = low + (high - low) * f_low / (f_low - f_high)
+        # land just past the root, on the side that has not moved last
+        last_lead = self.points[-1][2]
+        guess = root + (0.4 if last_lead else -0.4) * TOLERANCE_PS
+        margin = 0.1 * TOLERANCE_PS
+        return min(max(guess, low + margin), high - margin)
+
+    def weights(self, bracket):
+        """Illinois step: an end that has stood while the other moved twice counts half as much each time."""
+        (low, f_low, _), (high, f_high, _) = bracket
+        f_low, f_high = max(f_low, 1e-6), min(f_high, -1e-6)
+        moves = [point[2] for point in self.points if low <= point[0] <= high]
+        run = 0
+        for lead in reversed(moves):
+            if lead != moves[-1]:
+                break
+            run += 1
+        if run >= 2:
+            if moves[-1]:
+                f_high /= 2 ** (run - 1)
+            else:
+                f_low /= 2 ** (run - 1)
+        return f_low, f_high
+
+    @staticmethod
+    def agrees(point):
+        return (point[1] > 0) == point[2]
+
+    def take(self, skew, figure, lead):
+        self.points.append((skew, figure, lead))
+        bracket = self.bracket()
+        self.done = bracket is not None and bracket[1][0] - bracket[0][0] < self.tolerance
+
+    def pair(self):
+        """Two trial skews for one run: either side of the expected flip point, once there is a bracket."""
+        if not self.points:
+            return [self.start - FIRST_STEP_PS, self.start + FIRST_STEP_PS]
+        bracket = self.bracket()
+        if bracket is None:
+            guess = self.next()
+            return [guess - 0.5, guess + 0.5]
+        (low, f_low, _), (high, f_high, _) = bracket
+        root = low + (high - low) * max(f_low, 1e-6) / (max(f_low, 1e-6) - min(f_high, -1e-6))
+        margin = 0.01 * (high - low)
+        return [min(max(root + step, low + margin), high - margin) for step in (-PAIR_SPREAD_PS, PAIR_SPREAD_PS)]
+
+    def measured_slope(self):
+        """Figure per ps between the closest points either side whose figures agree with their decisions."""
+        leads = [point for point in self.points if point[2] and self.agrees(point)]
+        lags = [point for point in self.points if not point[2] and self.agrees(point)]
+        if not leads or not lags:
+            return 0.0
+        (low, f_low, _), (high, f_high, _) = max(leads), min(lags)
+        return (f_high - f_low) / (high - low)
+
+    @property
+    def flip_ps(self):
+        """Zero of the figure between the two decided ends of the final bracket, or its middle where an
+        end's figure disagrees with its decision."""
+        bracket = self.bracket()
+        (low, f_low, _), (high, f_high, _) = bracket
+        if not all(self.agrees(end) for end in bracket):
+            return (low + high) / 2
+        return low + (high - low) * f_low / (f_low - f_high)
+
+
+def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, pairs=False):
+    """Flip points of the test strobes of one pattern; histories holds the history skew before each test.
+
+    seeds gives each search a (start, slope) from an earlier search. With pairs, one search takes two
+    test strobes a run, each after its own history strobe. Returns one flip point in ps for each search,
+    the searches themselves and the number of runs; raises WindowEdge if a search left its window.
+    """
+    searches = [Search(start=start, slope=slope) for start, slope in (seeds or [(0.0, 0.0)] * len(histories))]
+    if pairs:
+        searches = [Search(tolerance=PAIR_TOLERANCE_PS)]
+    runs = 0
+    while not all(each.done for each in searches):
+        if runs == MAX_RUNS:
+            raise RunFailed(f"the search did not close within {MAX_RUNS} runs")
+        if pairs:
+            trial = [round(skew, 4) for skew in searches[0].pair()]
+            owners = [searches[0]] * 2
+        else:
+            trial = [round(each.next(), 4) if not each.done else each.bracket()[0][0] for each in searches]
+            owners = searches
+        skews, tests = [], []
+        for history, skew in zip(histories, trial):
+            skews += [history, skew]
+            tests.append(len(skews) - 1)
+        results = simulate(Pattern(flip, skews, tests), ripple, aggressors)
+        runs += 1
+        for each, skew, (figure, slave) in zip(owners, trial, results):
+            if not each.done:
+                each.take(skew, figure, slave > 0)
+    return [each.flip_ps for each in searches], searches, runs
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def environment():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header = os.environ["SIGNOFF_HEADER"]
+    return folder, netlist, header
+
+
+def offset_bench(simulate, flip, sample, log=sys.stdout):
+    """Flip point after a lagging and after a leading strobe; the one of larger magnitude is the offset.
+
+    A mismatch sample searches after lagging strobes alone, two trial skews a run: the band between the
+    two histories is a systematic property of the latch, so it moves the mean of the samples and not their
+    spread.
+    """
+    try:
+        if sample:
+            flips, _, runs = search(simulate, flip, [HISTORY_PS, HISTORY_PS], aggressors=False, pairs=True)
+        else:
+            flips, _, runs = search(simulate, flip, [HISTORY_PS, -HISTORY_PS], aggressors=False)
+    except WindowEdge as edge:
+        print(f"offset: {edge}, so the flip point lies outside +-{WINDOW_PS:g} ps", file=log)
+        return {"offset_ps": 10 * WINDOW_PS, "offset_abs_ps": 10 * WINDOW_PS}
+    figures = {"after_lag_ps": flips[0]}
+    worst = flips[0]
+    if not sample:
+        figures["after_lead_ps"] = flips[1]
+        figures["hysteresis_ps"] = flips[1] - flips[0]
+        worst = max(flips, key=abs)
+    figures |= {"offset_ps": worst, "offset_abs_ps": abs(worst), "runs": runs}
+    return figures
+
+
+RIPPLE_GROUPS = (0.0, 45.0, 90.0, 135.0)   # the first test strobe's phase; the second sits 180 degrees on
+
+
+def ripple_bench(simulate, flip, mvpp, mhz, log=sys.stdout):
+    """Largest move of the flip point over eight ripple phases against the same strobes without ripple.
+
+    Two test strobes 5 ns apart see phases 180 degrees apart at 100 MHz, each after a lagging strobe.
+    Each rippled search starts from the quiet flip point of its strobe, with the quiet slope.
+    """
+    histories = [HISTORY_PS, HISTORY_PS]
+    try:
+        quiet, searches, runs = search(simulate, flip, histories)
+        seeds = [(flip_ps, each.measured_slope()) for flip_ps, each in zip(quiet, searches)]
+        shifts = {}
+        for degrees in RIPPLE_GROUPS:
+            flips, _, more = search(simulate, flip, histories, ripple=(mvpp, mhz, degrees), seeds=seeds)
+            runs += more
+            for index, (flip_ps, base) in enumerate(zip(flips, quiet)):
+                shifts[(degrees + 180 * index) % 360] = flip_ps - base
+    except WindowEdge as edge:
+        print(f"ripple: {edge}, so the flip point lies outside +-{WINDOW_PS:g} ps", file=log)
+        return {"shift_ps": 10 * WINDOW_PS}
+    for degrees in sorted(shifts):
+        print(f"ripple phase {degrees:5.1f} degrees: shift {shifts[degrees]:+.3f} ps", file=log)
+    return {"quiet_ps": quiet[0], "quiet_second_ps": quiet[1], "shift_ps": max(abs(shift) for shift in shifts.values()),
+            "runs": runs}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("offset", "ripple"):
+        print("usage: skew_search.py offset|ripple", file=sys.stderr)
+        return 2
+    folder, netlist, header = environment()
+    log = sys.stdout
+    simulate = Simulator(folder, netlist, header, log)
+    flip = int(float(os.environ.get("SIGNOFF_FLIP", "0")))
+    try:
+        if argv[1] == "offset":
+            figures = offset_bench(simulate, flip, bool(os.environ.get("SIGNOFF_SEED")), log)
+        else:
+            figures = ripple_bench(simulate, flip, float(os.environ.get("SIGNOFF_RIPPLE_MVPP", "50")),
+                                   float(os.environ.get("SIGNOFF_RIPPLE_MHZ", "100")), log)
+    except RunFailed as failure:
+        print(f"search failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -142,3 +142,41 @@ The ripple row is open after two recorded attempts. The first design moved the o
 more at typical (the edge of the search window). The changes of entries 15 and 16 brought typical to 1.34 ps
 out-of-phase, but the clean-clone run still shows 0.77 to 2.98 ps over corners and modes, the worst at the slow
 corner out-of-phase, and 1.76 ps at typical in-phase. The remaining paths have not been traced.
+
+## 22 Searches that printed their own window edge
+
+The ripple search looked within 3 ps of the quiet flip point, and the wake-up walk started from an assumed valid
+time at the end of the run. At the slow corner both printed the edge of their window as the figure: 2.98 ps is
+3 ps less one step, and 158.95 ns is the end of the run less the release, which meant that the last decision read
+was wrong. The offset search looked 25 ps either side while mismatch spread the samples with a sigma near 12 ps.
+The searches now run in `skew_search.py`, within 50 ps of zero, and a search that reaches its window edge still
+on one side prints a figure ten times the window (500 ps) with a line saying why. The wake-up walk prints 10000 ns
+and says why when the last decision of the run is wrong. Known-answer tests cover both.
+
+## 23 Runs with a failed operating point were counted
+
+A ripple search widened to 10 ps at the slow corner, out-of-phase, reported 8.9 ps. In 16 of its 74 runs both gmin
+and source stepping had failed, exactly the runs at 90 and 270 degrees, so the transient started from an unsolved
+state and its decisions were numerical noise. Every deck bench now runs `check_op.py` after each run, which voids
+a run whose log shows a failed operating point, and the search benches check each of their own runs the same way.
+The ripple no longer reaches the operating point at all: the supply source starts at vdd and fades the ripple in
+over 2 ns from 0.5 ns, so the operating point is solved at vdd.
+
+## 24 A bias that never started read as settled
+
+`startup` reported the last time that the supply current or vref left its final band. A bias that never starts has
+no such crossing and read 0 ns, which met the row. The bench now first holds each run's end state to the bands of
+a running bias (supply current from 1.5 to 12 mA with the pins quiet, vref within 5 mV of 0.175 vdd, `bias_ok`
+high) and prints 10000 ns with a line saying which band was missed. A known-answer case with a dead bias fails.
+
+## 25 A transient for every step of the offset search
+
+The offset bench ran a 9 ns transient for each of the ten steps of a binary search, and the ripple bench ran 66
+such transients at each corner and mode, so the mismatch samples and the ripple searches took 68% of the 488 CPU
+minutes of the last clean-clone run. The searches now read a continuous figure that carries the sign of the
+decision: the latch master difference once the latch clock has reached 95% of its high level. A secant step finds
+a bracket and regula falsi (Illinois variant) closes it to 0.05 ps, so a flip point takes four to six transients.
+Each transient holds a history strobe before every test strobe, so two flip points (after a lagging and after a
+leading strobe) come from one transient, and the two test strobes of a ripple transient sit 180 degrees apart on a
+100 MHz ripple. A mismatch sample takes two trial skews a transient and ends once they bracket the flip point
+within 2.1 ps, where the figure is linear and the zero is interpolated.
