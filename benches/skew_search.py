@@ -34,6 +34,11 @@ RAMP = 375e-12                 # 0 to 100 %, so 300 ps from 10 to 90 %
 FIRST_RISE = 2.5e-9            # ramp start of the first rising DQS edge
 HALF_STEP = 1.0e-9             # pins start at vdd/2 and step to their low level here
 HISTORY_PS = 60.0              # history strobes sit this far past any flip point searched
+WARMUP_STROBES = 20            # strobes of the warm-up transient whose end state starts each search transient
+RIPPLE_WARMUP_STROBES = 10     # the same for the ripple bench, whose quiet and rippled searches warm up alike
+SNAPSHOT_LEAD = PERIOD / 4     # a transient from that state starts this long before its first rising ramp
+SAMPLE_WARMUP_STROBES = 2      # strobes ahead of the first history strobe in a mismatch sample, which has no warm-up
+SETTLE_PAIRS = 6               # history and test pairs of the settling run
 WINDOW_PS = 50.0               # searched skews lie within this much of zero
 TOLERANCE_PS = 0.05            # bracket width at which a search ends
 PAIR_TOLERANCE_PS = 2.1        # the same for a search with two trials a run, interpolated inside
@@ -46,22 +51,40 @@ CLOCK_WINDOW = 0.4e-9          # the latch clock reaches its high level within t
 CLOCK_SWITCHED = 0.95          # the master is read once the clock has reached this share of its high level
 
 
-def crossing(strobe):
+def crossing(strobe, first_rise=FIRST_RISE):
     """50 % crossing of rising DQS edge number strobe (0 is the first)."""
-    return FIRST_RISE + strobe * PERIOD + RAMP / 2
+    return first_rise + strobe * PERIOD + RAMP / 2
 
 
 @dataclasses.dataclass
 class Pattern:
-    """Per-strobe skews of one transient. None in tests marks a history strobe; the rest are test strobes."""
+    """Per-strobe skews of one transient, and which strobes are test strobes.
+
+    A transient starts either from the operating point, with the pins at vdd/2 taking a half step, or from
+    the state that the last warm-up transient wrote (snapshot). A warm-up transient has no test strobe and
+    writes its state SNAPSHOT_LEAD ahead of where its next rising ramp would start.
+    """
 
     flip: int
     skews: list            # ps, one for each strobe
     tests: list            # indices of the test strobes
+    snapshot: bool = False
+    warmup: bool = False
+
+    @property
+    def first_rise(self):
+        return SNAPSHOT_LEAD if self.snapshot else FIRST_RISE
+
+    def crossing(self, strobe):
+        return crossing(strobe, self.first_rise)
+
+    @property
+    def state_time(self):
+        return self.first_rise + len(self.skews) * PERIOD - SNAPSHOT_LEAD
 
     @property
     def stop(self):
-        return crossing(len(self.skews) - 1) + STOP_AFTER
+        return self.state_time if self.warmup else self.crossing(len(self.skews) - 1) + STOP_AFTER
 
 
 def pwl(name, node, points):
@@ -70,16 +93,19 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl({words})"
 
 
-def pin_points(skews, inverted, vdd="{vdd}"):
+def pin_points(skews, inverted, vdd="{vdd}", snapshot=False):
     """Rising edge at crossing(k) + skew_k and falling edge half a period later, or the reverse when inverted.
 
     Both edges of a period move with that period's skew, so the duty cycle stays 50 %.
     """
     high, low = (0, vdd) if inverted else (vdd, 0)
-    points = [(0.0, "{vdd/2}"), (HALF_STEP, "{vdd/2}"), (HALF_STEP + RAMP / 2, low)]
+    if snapshot:
+        points, first_rise = [(0.0, low)], SNAPSHOT_LEAD
+    else:
+        points, first_rise = [(0.0, "{vdd/2}"), (HALF_STEP, "{vdd/2}"), (HALF_STEP + RAMP / 2, low)], FIRST_RISE
     for strobe, skew in enumerate(skews):
         shift = skew * 1e-12
-        rise = FIRST_RISE + strobe * PERIOD + shift
+        rise = first_rise + strobe * PERIOD + shift
         fall = rise + PERIOD / 2
         points += [(rise, low), (rise + RAMP, high), (fall, high), (fall + RAMP, low)]
     return points
@@ -109,13 +135,18 @@ def kit_cell(name):
     return found[0] + "\n"
 
 
-def deck(pattern, netlist, header, capture, ripple=None, aggressors=True):
-    """One transient of the detector; ripple is (mvpp, mhz, degrees at the first test strobe) or None."""
+def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=None):
+    """One transient of the detector.
+
+    ripple is None or (mvpp, mhz, degrees, reference): the ripple has that phase at the reference time of
+    this transient. A transient from the operating point fades the ripple in over 2 ns from 0.5 ns, so the
+    operating point is solved at vdd itself; one from a warm-up state continues the warm-up's ripple.
+    """
     netlist_text = Path(netlist).read_text()
     master_p, master_n = core_node(netlist_text, "xlat.mp"), core_node(netlist_text, "xlat.mn")
     clock_p, clock_n = core_node(netlist_text, "clkp"), core_node(netlist_text, "clkn")
     lines = [
-        "skew search transient",
+        "skew search warm-up" if pattern.warmup else "skew search transient",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{capture}"',
@@ -125,26 +156,33 @@ def deck(pattern, netlist, header, capture, ripple=None, aggressors=True):
         "vssa vssa 0 0",
     ]
 
-    # supply, with the ripple faded in over 2 ns from 0.5 ns so the operating point sees vdd itself
+    # supply
     if ripple:
-        mvpp, mhz, degrees = ripple
-        start = crossing(pattern.tests[0])
-        phase = math.radians(degrees) - 2 * math.pi * mhz * 1e6 * start
+        mvpp, mhz, degrees, reference = ripple
+        phase = math.radians(degrees) - 2 * math.pi * mhz * 1e6 * reference
+        fade = "" if pattern.snapshot else " * min(1, max(0, (time - 0.5n) / 2n))"
         lines.append(f"bvdda vdda 0 v={{vdd}} + {mvpp * 0.5e-3:g} * sin({2 * math.pi * mhz * 1e6:.6e} * time + {phase:.6f})"
-                     " * min(1, max(0, (time - 0.5n) / 2n))")
+                     + fade)
     else:
         lines.append("vdda vdda 0 {vdd}")
 
     # pins: DQS, lane 7 at the pattern's skews, the idle lanes at rest or with the opposite data
-    flip = pattern.flip
-    lines.append(pwl("vdqs", "s_dqs", pin_points([0.0] * len(pattern.skews), False)))
-    lines.append(pwl("vdq7", "s_dq7", pin_points(pattern.skews, bool(flip))))
+    flip, snapshot = pattern.flip, pattern.snapshot
+    lines.append(pwl("vdqs", "s_dqs", pin_points([0.0] * len(pattern.skews), False, snapshot=snapshot)))
+    lines.append(pwl("vdq7", "s_dq7", pin_points(pattern.skews, bool(flip), snapshot=snapshot)))
     for lane in range(7):
         if aggressors:
-            lines.append(pwl(f"vdq{lane}", f"s_dq{lane}", pin_points(pattern.skews, not flip)))
+            lines.append(pwl(f"vdq{lane}", f"s_dq{lane}", pin_points(pattern.skews, not flip, snapshot=snapshot)))
         else:
             lines.append(f"vdq{lane} s_dq{lane} 0 0")
     lines += ["vsel0 sel0 0 {vdd}", "vsel1 sel1 0 {vdd}", "vsel2 sel2 0 {vdd}", f"vflip flip 0 {{{flip}*vdd}}", "vpd pd 0 0"]
+    if state:
+        lines.append(f'.include "{state}"')
+
+    if pattern.warmup:
+        lines += [f".tran {MAX_STEP_PS:g}p {pattern.stop * 1e12 + 100:.1f}p", f".save v({master_p})", ".control",
+                  f"stop when time = {pattern.state_time * 1e12:.1f}p", "run", "wrnodev state.ic", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
 
     lines += [f".tran {MAX_STEP_PS:g}p {pattern.stop * 1e12:.1f}p",
               f".save v({master_p}) v({master_n}) v({clock_p}) v({clock_n}) v(xdut.qp) v(xdut.qn)",
@@ -153,7 +191,7 @@ def deck(pattern, netlist, header, capture, ripple=None, aggressors=True):
               f"let clock = v({clock_p}) - v({clock_n})",
               "let slave = v(xdut.qp) - v(xdut.qn)"]
     for index, strobe in enumerate(pattern.tests):
-        begin = crossing(strobe) - PERIOD / 4
+        begin = pattern.crossing(strobe) - PERIOD / 4
         lines += [f"meas tran clock_{index} when clock=0 rise=1 from={begin * 1e12:.1f}p",
                   f"let top_{index} = clock_{index} + {CLOCK_WINDOW:.4e}",
                   f"meas tran high_{index} max clock from=$&clock_{index} to=$&top_{index}",
@@ -203,6 +241,7 @@ class Simulator:
     def __init__(self, folder, netlist, header, log):
         self.folder, self.netlist, self.header, self.log = Path(folder), netlist, header, log
         self.count = 0
+        self.state = None
         self.folder.mkdir(parents=True, exist_ok=True)
         self.capture = self.folder / "capture.spice"
         self.capture.write_text(kit_cell(CAPTURE_CELL))
@@ -211,13 +250,23 @@ class Simulator:
         self.count += 1
         place = self.folder / f"run{self.count:03d}"
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors))
+        if pattern.snapshot and not self.state:
+            raise RunFailed("a transient from a warm-up state came before any warm-up")
+        state = self.state if pattern.snapshot else None
+        (place / "run.sp").write_text(deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors, state))
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
         text = done.stdout + done.stderr
         (place / "run.log").write_text(text)
         if done.returncode != 0:
             raise RunFailed(f"ngspice exited with {done.returncode} in {place}")
         check_log(text)
+        if pattern.warmup:
+            if not (place / "state.ic").is_file():
+                raise RunFailed(f"the warm-up in {place} wrote no state")
+            self.state = place / "state.ic"
+            print(f"run {self.count}: warm-up, flip={pattern.flip}, {len(pattern.skews)} strobes at {pattern.skews[0]:+g} ps",
+                  file=self.log, flush=True)
+            return []
         names = [f"{kind}_{index}" for index in range(len(pattern.tests)) for kind in ("clock", "master", "slave")]
         values = parse(text, names)
         results = [(values[f"master_{index}"], values[f"slave_{index}"]) for index in range(len(pattern.tests))]
@@ -360,7 +409,49 @@ class Search:
         return low + (high - low) * f_low / (f_low - f_high)
 
 
-def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, pairs=False):
+def pattern(flip, histories, trials, snapshot=True):
+    """A history strobe ahead of each test strobe, from the warm-up state or after a few strobes of warm-up."""
+    skews, tests = [] if snapshot else [histories[0]] * SAMPLE_WARMUP_STROBES, []
+    for history, skew in zip(histories, trials):
+        skews += [history, skew]
+        tests.append(len(skews) - 1)
+    return Pattern(flip, skews, tests, snapshot=snapshot)
+
+
+def warm_up(simulate, flip, histories, ripple=None, aggressors=True, strobes=WARMUP_STROBES):
+    """The warm-up transient ahead of a search, at the first history skew.
+
+    The attenuators answer the first half step from the operating point with a tail of a few mV that
+    decays over about 10 ns, which moves the out-of-phase flip point by up to 2.7 ps (slow corner), so each
+    search starts from the state at the end of WARMUP_STROBES strobes. A rippled warm-up carries the
+    ripple with the phase that the search transients continue.
+    """
+    warmup = Pattern(flip, [histories[0]] * strobes, [], warmup=True)
+    warm_ripple = None
+    if ripple:
+        mvpp, mhz, degrees = ripple
+        warm_ripple = (mvpp, mhz, degrees, warmup.state_time + crossing(1, SNAPSHOT_LEAD))
+    simulate(warmup, warm_ripple, aggressors)
+
+
+def search_ripple(ripple, trial):
+    """The ripple of a search transient: the given phase at its first test strobe."""
+    return None if ripple is None else (*ripple, trial.crossing(trial.tests[0]))
+
+
+def settling(simulate, flip, flip_ps, slope, aggressors=False):
+    """How far the flip point moves from the first to the last of SETTLE_PAIRS test strobes at one skew.
+
+    A slow node that the warm-up leaves off its switching average moves the flip point over the next
+    tens of ns; this shows how far.
+    """
+    trials = [round(flip_ps, 4)] * SETTLE_PAIRS
+    results = simulate(pattern(flip, [HISTORY_PS] * SETTLE_PAIRS, trials), None, aggressors)
+    first, last = results[0][0], results[-1][0]
+    return -(last - first) / slope if slope < 0 else float("nan")
+
+
+def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, pairs=False, warmup=WARMUP_STROBES):
     """Flip points of the test strobes of one pattern; histories holds the history skew before each test.
 
     seeds gives each search a (start, slope) from an earlier search. With pairs, one search takes two
@@ -370,7 +461,11 @@ def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, 
     searches = [Search(start=start, slope=slope) for start, slope in (seeds or [(0.0, 0.0)] * len(histories))]
     if pairs:
         searches = [Search(tolerance=PAIR_TOLERANCE_PS)]
+    snapshot = not pairs
     runs = 0
+    if snapshot:
+        warm_up(simulate, flip, histories, ripple, aggressors, warmup)
+        runs += 1
     while not all(each.done for each in searches):
         if runs == MAX_RUNS:
             raise RunFailed(f"the search did not close within {MAX_RUNS} runs")
@@ -380,11 +475,8 @@ def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, 
         else:
             trial = [round(each.next(), 4) if not each.done else each.bracket()[0][0] for each in searches]
             owners = searches
-        skews, tests = [], []
-        for history, skew in zip(histories, trial):
-            skews += [history, skew]
-            tests.append(len(skews) - 1)
-        results = simulate(Pattern(flip, skews, tests), ripple, aggressors)
+        transient = pattern(flip, histories, trial, snapshot)
+        results = simulate(transient, search_ripple(ripple, transient), aggressors)
         runs += 1
         for each, skew, (figure, slave) in zip(owners, trial, results):
             if not each.done:
@@ -412,9 +504,9 @@ def offset_bench(simulate, flip, sample, log=sys.stdout):
     """
     try:
         if sample:
-            flips, _, runs = search(simulate, flip, [HISTORY_PS, HISTORY_PS], aggressors=False, pairs=True)
+            flips, searches, runs = search(simulate, flip, [HISTORY_PS, HISTORY_PS], aggressors=False, pairs=True)
         else:
-            flips, _, runs = search(simulate, flip, [HISTORY_PS, -HISTORY_PS], aggressors=False)
+            flips, searches, runs = search(simulate, flip, [HISTORY_PS, -HISTORY_PS], aggressors=False)
     except WindowEdge as edge:
         print(f"offset: {edge}, so the flip point lies outside +-{WINDOW_PS:g} ps", file=log)
         return {"offset_ps": 10 * WINDOW_PS, "offset_abs_ps": 10 * WINDOW_PS}
@@ -423,6 +515,8 @@ def offset_bench(simulate, flip, sample, log=sys.stdout):
     if not sample:
         figures["after_lead_ps"] = flips[1]
         figures["hysteresis_ps"] = flips[1] - flips[0]
+        figures["settle_ps"] = settling(simulate, flip, flips[0], searches[0].measured_slope())
+        runs += 1
         worst = max(flips, key=abs)
     figures |= {"offset_ps": worst, "offset_abs_ps": abs(worst), "runs": runs}
     return figures
@@ -439,11 +533,12 @@ def ripple_bench(simulate, flip, mvpp, mhz, log=sys.stdout):
     """
     histories = [HISTORY_PS, HISTORY_PS]
     try:
-        quiet, searches, runs = search(simulate, flip, histories)
+        quiet, searches, runs = search(simulate, flip, histories, warmup=RIPPLE_WARMUP_STROBES)
         seeds = [(flip_ps, each.measured_slope()) for flip_ps, each in zip(quiet, searches)]
         shifts = {}
         for degrees in RIPPLE_GROUPS:
-            flips, _, more = search(simulate, flip, histories, ripple=(mvpp, mhz, degrees), seeds=seeds)
+            flips, _, more = search(simulate, flip, histories, ripple=(mvpp, mhz, degrees), seeds=seeds,
+                                    warmup=RIPPLE_WARMUP_STROBES)
             runs += more
             for index, (flip_ps, base) in enumerate(zip(flips, quiet)):
                 shifts[(degrees + 180 * index) % 360] = flip_ps - base

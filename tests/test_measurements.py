@@ -46,7 +46,7 @@ def run_bench(tmp_path, bench, fake, **params):
 # Flip-point search
 # ----------------------------------------------------------------------------
 
-def stand_in(flips, band=0.0, slope=0.028, saturation=0.3, shift=None, figure_offset=0.0):
+def stand_in(flips, band=0.0, slope=0.028, saturation=0.3, shift=None, figure_offset=0.0, drift=0.0):
     """An ideal detector for skew_search: flip point per test strobe, moved by band/2 toward the history.
 
     The figure is a saturating line, positive (lead) below its zero, which sits figure_offset ps past the
@@ -59,7 +59,7 @@ def stand_in(flips, band=0.0, slope=0.028, saturation=0.3, shift=None, figure_of
         results = []
         for index, strobe in enumerate(pattern.tests):
             history, skew = pattern.skews[strobe - 1], pattern.skews[strobe]
-            flip_point = flips[min(index, len(flips) - 1)] + (band / 2 if history < 0 else -band / 2)
+            flip_point = flips[min(index, len(flips) - 1)] + (band / 2 if history < 0 else -band / 2) + drift * strobe
             if ripple and shift:
                 flip_point += shift((ripple[2] + 180 * index) % 360)
             figure = saturation * math.tanh(slope * (flip_point + figure_offset - skew) / saturation)
@@ -83,6 +83,13 @@ def test_offset_sample_finds_a_known_flip_point(flip_true):
     figures = skew_search.offset_bench(stand_in([flip_true]), 1, sample=True, log=io.StringIO())
     assert figures["offset_ps"] == pytest.approx(flip_true, abs=0.03)
     assert "hysteresis_ps" not in figures
+
+
+@pytest.mark.parametrize("drift", [0.05, -0.12])
+def test_offset_reports_how_far_the_flip_point_still_moves(drift):
+    # the settling run's six test strobes lie ten strobes apart from first to last
+    figures = skew_search.offset_bench(stand_in([1.0, 1.0], drift=drift), 0, sample=False, log=io.StringIO())
+    assert figures["settle_ps"] == pytest.approx(10 * drift, abs=0.01)
 
 
 @pytest.mark.parametrize("figure_offset", [0.04, -0.04])
@@ -134,12 +141,29 @@ def test_ripple_takes_the_largest_shift(shift_a, shift_b, worst):
     assert figures["shift_ps"] == pytest.approx(worst, abs=0.05)
 
 
-def test_ripple_phases_cover_eight_points_from_a_supply_at_vdd():
+def ripple_phase(text, time):
+    """Phase in degrees of the ripple source of a deck at a time, and whether it fades in."""
+    source = re.search(r"(?m)^bvdda vdda 0 v=\{vdd\} \+ \S+ \* sin\((\S+) \* time \+ (\S+)\)(.*)$", text)
+    omega, phase = float(source[1]), float(source[2])
+    return math.degrees(omega * time + phase) % 360, "min(1, max(0, (time - 0.5n) / 2n))" in source[3]
+
+
+def test_ripple_warm_up_fades_in_and_the_search_continues_its_phase():
     simulate = stand_in([0.0, 0.0])
     skew_search.ripple_bench(simulate, 0, 50, 100, log=io.StringIO())
-    text = skew_search.deck(simulate.calls[-1], NETLIST, "header.spice", "capture.spice", ripple=(50, 100, 45.0))
-    source = re.search(r"(?m)^bvdda vdda 0 v=(.*)$", text)[1]
-    assert "min(1, max(0, (time - 0.5n) / 2n))" in source
+    warmups = [pattern for pattern in simulate.calls if pattern.warmup]
+    assert len(warmups) == 1 + len(skew_search.RIPPLE_GROUPS)
+    warmup = skew_search.Pattern(0, [60.0] * skew_search.RIPPLE_WARMUP_STROBES, [], warmup=True)
+    trial = skew_search.pattern(0, [60.0, 60.0], [0.0, 0.0])
+    reference = trial.crossing(trial.tests[0])
+    warm_text = skew_search.deck(warmup, NETLIST, "header.spice", "capture.spice",
+                                 ripple=(50, 100, 45.0, warmup.state_time + reference))
+    search_text = skew_search.deck(trial, NETLIST, "header.spice", "capture.spice", ripple=(50, 100, 45.0, reference),
+                                   state="state.ic")
+    assert ripple_phase(warm_text, 0.0)[1] and not ripple_phase(search_text, 0.0)[1]
+    assert ripple_phase(search_text, reference)[0] == pytest.approx(45.0)
+    assert ripple_phase(warm_text, warmup.state_time)[0] == pytest.approx(ripple_phase(search_text, 0.0)[0])
+    assert 'wrnodev state.ic' in warm_text and '.include "state.ic"' in search_text
 
 
 # ----------------------------------------------------------------------------
@@ -161,15 +185,27 @@ def crossings(points, level):
 
 
 @pytest.mark.parametrize("flip", [0, 1])
-def test_search_stimulus_puts_each_skew_on_its_strobe(flip):
+@pytest.mark.parametrize("snapshot", [False, True])
+def test_search_stimulus_puts_each_skew_on_its_strobe(flip, snapshot):
     skews = [60.0, -3.25, -60.0, 7.5]
-    dqs = [time for time, rising in crossings(skew_search.pin_points([0.0] * 4, False), 0.9) if rising]
-    dq = crossings(skew_search.pin_points(skews, bool(flip)), 0.9)
+    trial = skew_search.Pattern(flip, skews, [1, 3], snapshot=snapshot)
+    dqs = [time for time, rising in crossings(skew_search.pin_points([0.0] * 4, False, snapshot=snapshot), 0.9) if rising]
+    dq = crossings(skew_search.pin_points(skews, bool(flip), snapshot=snapshot), 0.9)
     compared = [time for time, rising in dq if rising != bool(flip)]
     assert len(dqs) == 4 and len(compared) == 4
     for strobe, skew in enumerate(skews):
-        assert dqs[strobe] == pytest.approx(skew_search.crossing(strobe))
+        assert dqs[strobe] == pytest.approx(trial.crossing(strobe))
         assert compared[strobe] - dqs[strobe] == pytest.approx(skew * 1e-12, abs=1e-16)
+
+
+def test_warm_up_state_is_taken_where_a_search_transient_starts():
+    # the pins of a search transient start flat, a quarter period ahead of the first rising ramp
+    warmup = skew_search.Pattern(1, [60.0] * 4, [], warmup=True)
+    points = skew_search.pin_points(warmup.skews, True)
+    last_edge = max(time for time, level in points)
+    assert last_edge < warmup.state_time < skew_search.FIRST_RISE + 4 * skew_search.PERIOD
+    assert skew_search.FIRST_RISE + 4 * skew_search.PERIOD - warmup.state_time == pytest.approx(skew_search.SNAPSHOT_LEAD)
+    assert skew_search.pin_points([0.0], True, snapshot=True)[0] == (0.0, "{vdd}")
 
 
 def test_core_nodes_follow_the_extracted_names():
