@@ -7,7 +7,7 @@ BLOCKS   := block_mux block_lvc block_polarity block_tvc_amp block_latch block_c
 CORNERS  := typical,slow,fast
 SKEWS    := -20,-5,5,20
 
-.PHONY: all setup stimulus demo test unit signoff blocks lanes clean
+.PHONY: all setup stimulus demo test unit signoff blocks lanes accuracy clean
 
 all: stimulus
 
@@ -45,6 +45,10 @@ signoff: setup stimulus
 # block benches at every corner, for the design notes
 blocks:
 	@for bench in $(BLOCKS); do signoff sim signoff/measureskew.toml $$bench --corner $(CORNERS); done
+
+# the offset search with a 2 ps step cap and reltol 1e-5, against the figure of a normal run
+accuracy: setup
+	SKEW_SEARCH_STEP_PS=2 SKEW_SEARCH_RELTOL=1e-5 signoff sim signoff/measureskew.toml offset --corner slow,typical --at flip=0,1 --samples 0 --out build/accuracy
 
 # every lane in both modes at every corner, too long for CI; its results go in the design notes
 lanes: setup stimulus

@@ -46,7 +46,8 @@ PAIR_SPREAD_PS = 1.0           # those two trials stand this far either side of 
 MAX_RUNS = 12                  # transients for one search, the two window ends included
 READ_AFTER = 0.50e-9           # slave output read this long after the latch clock crosses
 STOP_AFTER = 1.00e-9           # transient ends this long after the last DQS edge read
-MAX_STEP_PS = 25              # transient step cap; 2 ps moved the figure by under 0.01 ps at typical
+MAX_STEP_PS = float(os.environ.get("SKEW_SEARCH_STEP_PS", "25"))   # transient step cap
+RELTOL = os.environ.get("SKEW_SEARCH_RELTOL", "")                     # overrides the configuration's, for make accuracy
 CLOCK_WINDOW = 0.4e-9          # the latch clock reaches its high level within this after crossing
 CLOCK_SWITCHED = 0.95          # the master is read once the clock has reached this share of its high level
 
@@ -178,6 +179,8 @@ def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=
     lines += ["vsel0 sel0 0 {vdd}", "vsel1 sel1 0 {vdd}", "vsel2 sel2 0 {vdd}", f"vflip flip 0 {{{flip}*vdd}}", "vpd pd 0 0"]
     if state:
         lines.append(f'.include "{state}"')
+    if RELTOL:
+        lines.append(f".option reltol={RELTOL}")
 
     if pattern.warmup:
         lines += [f".tran {MAX_STEP_PS:g}p {pattern.stop * 1e12 + 100:.1f}p", f".save v({master_p})", ".control",

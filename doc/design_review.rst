@@ -117,3 +117,72 @@ belongs to a part that does not exist yet names that part, and the part stands o
      - minor
      - Minimum-width PMOS halves, 14 ps target
      - ``block_mux`` at three corners
+
+Findings from the first whole-detector build
+============================================
+
+The first clean-clone run of the whole detector was read again against its own benches. Each finding below gave a
+figure that could not be trusted or a case that fails. They are listed as the table above lists the review of
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - ``ripple`` and ``wakeup`` printed the edge of their own window at the slow corner (2.98 ps, 158.95 ns),
+       and ``offset`` searched 25 ps either side of samples with a sigma near 12 ps
+     - serious
+     - Searches within 50 ps of zero that print ten times the window and say why when they end on its edge;
+       the wake-up walk prints 10000 ns and says why when the last decision is wrong
+     - ``test_offset_outside_its_window_fails_and_says_why``,
+       ``test_wakeup_with_a_wrong_last_decision_fails_and_says_why``
+   * - B2
+     - A ripple search at the slow corner counted 16 runs whose operating point had failed (8.9 ps)
+     - serious
+     - ``check_op.py`` voids every deck run whose log shows a failed operating point, the searches check their own
+       runs, and the ripple fades in from vdd so that no operating point is solved at an arbitrary supply
+     - ``test_failed_operating_point_voids_a_run``, ``test_solved_operating_point_passes``,
+       ``test_ripple_warm_up_fades_in_and_the_search_continues_its_phase``; every row's runs
+   * - B3
+     - A bias that never starts read 0 ns on ``startup`` and met its row
+     - serious
+     - The end state of each case is held to the bands of a running bias and ``bias_ok`` first
+     - ``test_startup_of_a_dead_bias_fails``; ``bias_startup`` row
+   * - B4
+     - The flip point depends on the previous decision, a band near 2 ps wide
+     - serious
+     - The latch is changed so that its slave neither kicks the master nor follows it on the falling clock
+       (design failures, entry 27); ``offset`` searches after a lagging and after a leading strobe, prints
+       ``hysteresis_ps`` and takes the flip point of larger magnitude
+     - ``test_offset_takes_the_history_of_larger_magnitude``; ``offset`` row at every corner
+   * - B5
+     - After a lane change the DQ path is 80 ps early, and at the slow corner a 20 ps decision is wrong 22.5 ns
+       later
+     - serious
+     - Front-end change of design failures, entry 28; the function bench waits the stated number of strobes
+     - ``lane_change`` bench at three corners; ``function`` row
+   * - B6
+     - A DQ falling edge 90 ps ahead of the DQS falling edge overwrote every decision at typical and slow
+     - serious
+     - The slave closes before the master lets go on the falling clock, and the regeneration tail outweighs a
+       full-scale input (design failures, entry 27)
+     - ``duty`` bench at three corners, both modes
+   * - B7
+     - CI took 65 minutes, 68% of it in transients of one search step each
+     - serious
+     - Searches on a continuous latch figure, a few transients a flip point, two flip points a transient
+     - CI run times in the design notes
+   * - B8
+     - Every search read its strobe within 5 ns of the operating point, before the attenuators had settled, and
+       the out-of-phase flip point then moves by up to 2.7 ps (slow corner)
+     - serious
+     - Each search starts from the state of a warm-up transient, and ``offset`` prints how far the flip point
+       still moves (``settle_ps``); the converter balance is set again in steady state (design failures,
+       entry 26)
+     - ``test_offset_reports_how_far_the_flip_point_still_moves``; ``offset`` row at every corner

@@ -180,3 +180,16 @@ Each transient holds a history strobe before every test strobe, so two flip poin
 leading strobe) come from one transient, and the two test strobes of a ripple transient sit 180 degrees apart on a
 100 MHz ripple. A mismatch sample takes two trial skews a transient and ends once they bracket the flip point
 within 2.1 ps, where the figure is linear and the zero is interpolated.
+
+## 26 The offset was read before the attenuators had settled
+
+Every search so far read its strobe within 5 ns of the operating point. The attenuator answers the first half
+step of its pin with a tail of about 4 mV that decays over about 10 ns when the step is downward and hardly at all
+when it is upward. In-phase both pins step down and the tails cancel; out-of-phase the DQ pin steps up and the
+DQS pin down, so the DQS crossing sits late until the tail has gone. A transient of eight strobe pairs at one skew
+(slow corner, out-of-phase) showed the latch figure still moving 25 mV, about 2.7 ps, over 40 ns. Read in steady
+state, the out-of-phase offset is -5.43 ps at the slow corner and -2.40 ps at typical (`offset`, 2026-12-20, the
+circuits of the last landing), against the -2.22 and -1.10 ps read before, so the converter balance of entry 14
+was set against a transient. Each search now starts from the state that a warm-up transient of 20 strobes (10 for
+the ripple bench, whose quiet and rippled searches warm up alike) writes with `wrnodev`, and the offset bench prints
+`settle_ps`, how far the flip point still moves over the next 25 ns (-0.07 ps in both runs above).
