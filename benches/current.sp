@@ -16,7 +16,7 @@ vssa vssa 0 0
 .include aggressors.inc
 vpd pd 0 {pd_level*vdd}
 
-.tran 5p 50n
+.tran 25p 50n
 .save i(vdda)
 
 .control

@@ -136,7 +136,7 @@ def generate(lanes=CI_LANES):
               f".meas tran dqs_conv_flip when v(dqs_diff)=0 rise=1 from={number(flip_edge - 0.5e-9)}",
               ".meas tran frontend_match_flip_ps param='(dq_conv_flip-dqs_conv_flip)*1e12-20'"]
     stop = FIRST_EDGE + (strobes + 1) * PERIOD + READ_AFTER + 0.5e-9
-    lines += ["", f".tran 10p {number(stop)}"]
+    lines += ["", f".tran 25p {number(stop)}"]
     return "\n".join(lines) + "\n"
 
 

@@ -18,7 +18,7 @@ vssa vssa 0 0
 .include aggressors.inc
 vpd   pd   0 0
 
-.tran 10p 19n
+.tran 25p 19n
 .save v(capq) v(lead) v(strobe)
 
 * strobes at 7.5, 10, 12.5 and 15 ns, each read from the capture flop one period on

@@ -32,17 +32,17 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 2.5e-9
 RAMP = 375e-12                 # 0 to 100 %, so 300 ps from 10 to 90 %
 FIRST_RISE = 2.5e-9            # ramp start of the first rising DQS edge
-HALF_STEP = 1.0e-9             # pins start at vdd/2 and step to their low level here
 HISTORY_PS = 60.0              # history strobes sit this far past any flip point searched
 WARMUP_STROBES = 20            # strobes of the warm-up transient whose end state starts each search transient
 RIPPLE_WARMUP_STROBES = 10     # the same for the ripple bench, whose quiet and rippled searches warm up alike
 SNAPSHOT_LEAD = PERIOD / 4     # a transient from that state starts this long before its first rising ramp
-SAMPLE_WARMUP_STROBES = 2      # strobes ahead of the first history strobe in a mismatch sample, which has no warm-up
+SAMPLE_WARMUP_STROBES = 10     # the same for a mismatch sample, at the typical corner alone
 SETTLE_PAIRS = 6               # history and test pairs of the settling run
 WINDOW_PS = 50.0               # searched skews lie within this much of zero
 TOLERANCE_PS = 0.05            # bracket width at which a search ends
-PAIR_TOLERANCE_PS = 2.1        # the same for a search with two trials a run, interpolated inside
-PAIR_SPREAD_PS = 1.0           # those two trials stand this far either side of the expected flip point
+SAMPLE_TRIALS = 4              # a mismatch sample tries this many skews a transient, one strobe after another
+SAMPLE_SPAN_PS = 12.0          # its first trials stand this far apart, centred on zero
+SAMPLE_TOLERANCE_PS = 1.1      # its search ends on a bracket this wide, and the zero is interpolated inside
 MAX_RUNS = 12                  # transients for one search, the two window ends included
 READ_AFTER = 0.50e-9           # slave output read this long after the latch clock crosses
 STOP_AFTER = 1.00e-9           # transient ends this long after the last DQS edge read
@@ -61,20 +61,23 @@ def crossing(strobe, first_rise=FIRST_RISE):
 class Pattern:
     """Per-strobe skews of one transient, and which strobes are test strobes.
 
-    A transient starts either from the operating point, with the pins at vdd/2 taking a half step, or from
-    the state that the last warm-up transient wrote (snapshot). A warm-up transient has no test strobe and
-    writes its state SNAPSHOT_LEAD ahead of where its next rising ramp would start.
+    A warm-up transient starts from the operating point with every pin at its low level (the DQ pin high
+    out-of-phase), has no test strobe, and writes its state SNAPSHOT_LEAD ahead of where its next rising
+    ramp would start. A search transient starts from that state.
     """
 
     flip: int
     skews: list            # ps, one for each strobe
     tests: list            # indices of the test strobes
-    snapshot: bool = False
     warmup: bool = False
 
     @property
+    def snapshot(self):
+        return not self.warmup
+
+    @property
     def first_rise(self):
-        return SNAPSHOT_LEAD if self.snapshot else FIRST_RISE
+        return FIRST_RISE if self.warmup else SNAPSHOT_LEAD
 
     def crossing(self, strobe):
         return crossing(strobe, self.first_rise)
@@ -94,16 +97,14 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl({words})"
 
 
-def pin_points(skews, inverted, vdd="{vdd}", snapshot=False):
+def pin_points(skews, inverted, first_rise, vdd="{vdd}"):
     """Rising edge at crossing(k) + skew_k and falling edge half a period later, or the reverse when inverted.
 
-    Both edges of a period move with that period's skew, so the duty cycle stays 50 %.
+    Both edges of a period move with that period's skew, so the duty cycle stays 50 %. The pin rests at its
+    low level until the first edge.
     """
     high, low = (0, vdd) if inverted else (vdd, 0)
-    if snapshot:
-        points, first_rise = [(0.0, low)], SNAPSHOT_LEAD
-    else:
-        points, first_rise = [(0.0, "{vdd/2}"), (HALF_STEP, "{vdd/2}"), (HALF_STEP + RAMP / 2, low)], FIRST_RISE
+    points = [(0.0, low)]
     for strobe, skew in enumerate(skews):
         shift = skew * 1e-12
         rise = first_rise + strobe * PERIOD + shift
@@ -168,17 +169,21 @@ def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=
         lines.append("vdda vdda 0 {vdd}")
 
     # pins: DQS, lane 7 at the pattern's skews, the idle lanes at rest or with the opposite data
-    flip, snapshot = pattern.flip, pattern.snapshot
-    lines.append(pwl("vdqs", "s_dqs", pin_points([0.0] * len(pattern.skews), False, snapshot=snapshot)))
-    lines.append(pwl("vdq7", "s_dq7", pin_points(pattern.skews, bool(flip), snapshot=snapshot)))
+    flip, first_rise = pattern.flip, pattern.first_rise
+    lines.append(pwl("vdqs", "s_dqs", pin_points([0.0] * len(pattern.skews), False, first_rise)))
+    lines.append(pwl("vdq7", "s_dq7", pin_points(pattern.skews, bool(flip), first_rise)))
     for lane in range(7):
         if aggressors:
-            lines.append(pwl(f"vdq{lane}", f"s_dq{lane}", pin_points(pattern.skews, not flip, snapshot=snapshot)))
+            lines.append(pwl(f"vdq{lane}", f"s_dq{lane}", pin_points(pattern.skews, not flip, first_rise)))
         else:
             lines.append(f"vdq{lane} s_dq{lane} 0 0")
     lines += ["vsel0 sel0 0 {vdd}", "vsel1 sel1 0 {vdd}", "vsel2 sel2 0 {vdd}", f"vflip flip 0 {{{flip}*vdd}}", "vpd pd 0 0"]
     if state:
         lines.append(f'.include "{state}"')
+    else:
+        # The latch is bistable and gmin stepping alone often fails on it, so the operating point is
+        # pointed at one decision.
+        lines.append(f".nodeset v({master_p})={{vdd}} v({master_n})={{vdd-0.45}} v(xdut.qp)={{vdd}} v(xdut.qn)={{vdd-0.45}}")
     if RELTOL:
         lines.append(f".option reltol={RELTOL}")
 
@@ -255,7 +260,7 @@ class Simulator:
         place.mkdir(parents=True, exist_ok=True)
         if pattern.snapshot and not self.state:
             raise RunFailed("a transient from a warm-up state came before any warm-up")
-        state = self.state if pattern.snapshot else None
+        state = None if pattern.warmup else self.state
         (place / "run.sp").write_text(deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors, state))
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
         text = done.stdout + done.stderr
@@ -379,18 +384,22 @@ class Search:
         bracket = self.bracket()
         self.done = bracket is not None and bracket[1][0] - bracket[0][0] < self.tolerance
 
-    def pair(self):
-        """Two trial skews for one run: either side of the expected flip point, once there is a bracket."""
+    def spread(self, count):
+        """count trial skews for one run: a wide row first, then a row 1 ps apart about the expected zero."""
+        centre = (count - 1) / 2
         if not self.points:
-            return [self.start - FIRST_STEP_PS, self.start + FIRST_STEP_PS]
+            return [(index - centre) * SAMPLE_SPAN_PS for index in range(count)]
         bracket = self.bracket()
         if bracket is None:
-            guess = self.next()
-            return [guess - 0.5, guess + 0.5]
+            skew, _, lead = max(self.points) if self.points[0][2] else min(self.points)
+            if abs(skew) >= WINDOW_PS:
+                raise WindowEdge(f"the decision at {skew:+.2f} ps, the window's edge, was {'lead' if lead else 'lag'}")
+            step = SAMPLE_SPAN_PS if lead else -SAMPLE_SPAN_PS
+            return [min(max(skew + step * (index + 1), -WINDOW_PS), WINDOW_PS) for index in range(count)]
         (low, f_low, _), (high, f_high, _) = bracket
         root = low + (high - low) * max(f_low, 1e-6) / (max(f_low, 1e-6) - min(f_high, -1e-6))
         margin = 0.01 * (high - low)
-        return [min(max(root + step, low + margin), high - margin) for step in (-PAIR_SPREAD_PS, PAIR_SPREAD_PS)]
+        return [min(max(root + index - centre, low + margin), high - margin) for index in range(count)]
 
     def measured_slope(self):
         """Figure per ps between the closest points either side whose figures agree with their decisions."""
@@ -412,22 +421,22 @@ class Search:
         return low + (high - low) * f_low / (f_low - f_high)
 
 
-def pattern(flip, histories, trials, snapshot=True):
-    """A history strobe ahead of each test strobe, from the warm-up state or after a few strobes of warm-up."""
-    skews, tests = [] if snapshot else [histories[0]] * SAMPLE_WARMUP_STROBES, []
+def pattern(flip, histories, trials):
+    """A history strobe ahead of each test strobe, from the warm-up state."""
+    skews, tests = [], []
     for history, skew in zip(histories, trials):
         skews += [history, skew]
         tests.append(len(skews) - 1)
-    return Pattern(flip, skews, tests, snapshot=snapshot)
+    return Pattern(flip, skews, tests)
 
 
 def warm_up(simulate, flip, histories, ripple=None, aggressors=True, strobes=WARMUP_STROBES):
     """The warm-up transient ahead of a search, at the first history skew.
 
-    The attenuators answer the first half step from the operating point with a tail of a few mV that
-    decays over about 10 ns, which moves the out-of-phase flip point by up to 2.7 ps (slow corner), so each
-    search starts from the state at the end of WARMUP_STROBES strobes. A rippled warm-up carries the
-    ripple with the phase that the search transients continue.
+    The attenuators answer their first step from the operating point with a tail of a few mV that decays
+    over about 10 ns, which moves the out-of-phase flip point by several ps, so each search starts from the
+    state at the end of the warm-up. A rippled warm-up carries the ripple with the phase that the search
+    transients continue.
     """
     warmup = Pattern(flip, [histories[0]] * strobes, [], warmup=True)
     warm_ripple = None
@@ -454,31 +463,30 @@ def settling(simulate, flip, flip_ps, slope, aggressors=False):
     return -(last - first) / slope if slope < 0 else float("nan")
 
 
-def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, pairs=False, warmup=WARMUP_STROBES):
+def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, trials=0, warmup=WARMUP_STROBES):
     """Flip points of the test strobes of one pattern; histories holds the history skew before each test.
 
-    seeds gives each search a (start, slope) from an earlier search. With pairs, one search takes two
-    test strobes a run, each after its own history strobe. Returns one flip point in ps for each search,
-    the searches themselves and the number of runs; raises WindowEdge if a search left its window.
+    seeds gives each search a (start, slope) from an earlier search. With trials, one search takes that
+    many test strobes a run, one after another behind a single history strobe. Returns one flip point in ps
+    for each search, the searches themselves and the number of runs; raises WindowEdge if a search left its
+    window.
     """
     searches = [Search(start=start, slope=slope) for start, slope in (seeds or [(0.0, 0.0)] * len(histories))]
-    if pairs:
-        searches = [Search(tolerance=PAIR_TOLERANCE_PS)]
-    snapshot = not pairs
-    runs = 0
-    if snapshot:
-        warm_up(simulate, flip, histories, ripple, aggressors, warmup)
-        runs += 1
+    if trials:
+        searches = [Search(tolerance=SAMPLE_TOLERANCE_PS)]
+    warm_up(simulate, flip, histories, ripple, aggressors, warmup)
+    runs = 1
     while not all(each.done for each in searches):
         if runs == MAX_RUNS:
             raise RunFailed(f"the search did not close within {MAX_RUNS} runs")
-        if pairs:
-            trial = [round(skew, 4) for skew in searches[0].pair()]
-            owners = [searches[0]] * 2
+        if trials:
+            trial = [round(skew, 4) for skew in searches[0].spread(trials)]
+            owners = [searches[0]] * trials
+            transient = Pattern(flip, [histories[0], *trial], list(range(1, trials + 1)))
         else:
             trial = [round(each.next(), 4) if not each.done else each.bracket()[0][0] for each in searches]
             owners = searches
-        transient = pattern(flip, histories, trial, snapshot)
+            transient = pattern(flip, histories, trial)
         results = simulate(transient, search_ripple(ripple, transient), aggressors)
         runs += 1
         for each, skew, (figure, slave) in zip(owners, trial, results):
@@ -501,13 +509,14 @@ def environment():
 def offset_bench(simulate, flip, sample, log=sys.stdout):
     """Flip point after a lagging and after a leading strobe; the one of larger magnitude is the offset.
 
-    A mismatch sample searches after lagging strobes alone, two trial skews a run: the band between the
-    two histories is a systematic property of the latch, so it moves the mean of the samples and not their
-    spread.
+    A mismatch sample tries four skews a transient, one strobe after another behind a lagging strobe, from
+    a shorter warm-up: the band between the two histories is a property of the latch (0.3 ps or less now)
+    that moves the mean of the samples and not their spread.
     """
     try:
         if sample:
-            flips, searches, runs = search(simulate, flip, [HISTORY_PS, HISTORY_PS], aggressors=False, pairs=True)
+            flips, searches, runs = search(simulate, flip, [HISTORY_PS], aggressors=False, trials=SAMPLE_TRIALS,
+                                           warmup=SAMPLE_WARMUP_STROBES)
         else:
             flips, searches, runs = search(simulate, flip, [HISTORY_PS, -HISTORY_PS], aggressors=False)
     except WindowEdge as edge:

@@ -24,7 +24,7 @@ vexpected expected 0 {lead_expected}
 .ic v(xdut.adq4)={vdd/2} v(xdut.adq5)={vdd/2} v(xdut.adq6)={vdd/2} v(xdut.adq7)={vdd/2}
 .ic v(xdut.adqs)={vdd/2}
 
-.tran 10p 160n
+.tran 25p 160n
 .save v(capq) v(vccd) v(expected) v(xdut.vref) v(lead) v(strobe)
 
 .control

@@ -185,12 +185,12 @@ def crossings(points, level):
 
 
 @pytest.mark.parametrize("flip", [0, 1])
-@pytest.mark.parametrize("snapshot", [False, True])
-def test_search_stimulus_puts_each_skew_on_its_strobe(flip, snapshot):
+@pytest.mark.parametrize("warmup", [False, True])
+def test_search_stimulus_puts_each_skew_on_its_strobe(flip, warmup):
     skews = [60.0, -3.25, -60.0, 7.5]
-    trial = skew_search.Pattern(flip, skews, [1, 3], snapshot=snapshot)
-    dqs = [time for time, rising in crossings(skew_search.pin_points([0.0] * 4, False, snapshot=snapshot), 0.9) if rising]
-    dq = crossings(skew_search.pin_points(skews, bool(flip), snapshot=snapshot), 0.9)
+    trial = skew_search.Pattern(flip, skews, [1, 3], warmup=warmup)
+    dqs = [time for time, rising in crossings(skew_search.pin_points([0.0] * 4, False, trial.first_rise), 0.9) if rising]
+    dq = crossings(skew_search.pin_points(skews, bool(flip), trial.first_rise), 0.9)
     compared = [time for time, rising in dq if rising != bool(flip)]
     assert len(dqs) == 4 and len(compared) == 4
     for strobe, skew in enumerate(skews):
@@ -201,11 +201,13 @@ def test_search_stimulus_puts_each_skew_on_its_strobe(flip, snapshot):
 def test_warm_up_state_is_taken_where_a_search_transient_starts():
     # the pins of a search transient start flat, a quarter period ahead of the first rising ramp
     warmup = skew_search.Pattern(1, [60.0] * 4, [], warmup=True)
-    points = skew_search.pin_points(warmup.skews, True)
+    points = skew_search.pin_points(warmup.skews, True, warmup.first_rise)
     last_edge = max(time for time, level in points)
     assert last_edge < warmup.state_time < skew_search.FIRST_RISE + 4 * skew_search.PERIOD
     assert skew_search.FIRST_RISE + 4 * skew_search.PERIOD - warmup.state_time == pytest.approx(skew_search.SNAPSHOT_LEAD)
-    assert skew_search.pin_points([0.0], True, snapshot=True)[0] == (0.0, "{vdd}")
+    assert points[0] == (0.0, "{vdd}") and points[-1][1] == "{vdd}"
+    search = skew_search.pattern(1, [60.0], [0.0])
+    assert search.crossing(0) == pytest.approx(skew_search.SNAPSHOT_LEAD + skew_search.RAMP / 2)
 
 
 def test_core_nodes_follow_the_extracted_names():
