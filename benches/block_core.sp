@@ -1,6 +1,6 @@
-measureskew block_core: skew_core decisions, strobe window and conversion slope
+measureskew block_core: skew_core decisions, strobe window, conversion slope and hysteresis
 * ----------------------------------------------------------------------------
-* block_core.sp    skew_core decisions, strobe window and slope
+* block_core.sp    skew_core decisions, strobe window, slope and hysteresis
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/skew_core.spice
 
@@ -10,7 +10,12 @@ measureskew block_core: skew_core decisions, strobe window and conversion slope
 .param skew_ps   = 5
 .param flip_mode = 0
 .param tr        = 170p
-.param sk        = {skew_ps*1p}
+.param sk0       = {skew_ps*1p}
+.param sk1       = {-skew_ps*1p}
+.param sk2       = {skew_ps*1p}
+.param sk3       = {-skew_ps*1p}
+.param sk4       = {skew_ps*1p}
+.param sk5       = {-skew_ps*1p}
 .param sg        = {1-2*flip_mode}
 .param dqlo      = {vdd-0.25-0.15*sg}
 .param dqhi      = {vdd-0.25+0.15*sg}
@@ -23,17 +28,18 @@ vfl  flip 0 {flip_mode*vdd}
 vbp  bp 0 pulse({vdd-0.4} {vdd-0.1} 1n {tr} {tr} {1.25n-tr} 2.5n)
 vbn  bn 0 pulse({vdd-0.1} {vdd-0.4} 1n {tr} {tr} {1.25n-tr} 2.5n)
 
-* DQ path, skew +sk on even strobes and -sk on odd strobes
-vap ap 0 pwl(0 {dqlo} {1n+sk} {dqlo} {1n+sk+tr} {dqhi} {2.25n} {dqhi} {2.25n+tr} {dqlo}
-+ {3.5n-sk} {dqlo} {3.5n-sk+tr} {dqhi} {4.75n} {dqhi} {4.75n+tr} {dqlo} {6n+sk} {dqlo}
-+ {6n+sk+tr} {dqhi} {7.25n} {dqhi} {7.25n+tr} {dqlo} {8.5n-sk} {dqlo} {8.5n-sk+tr} {dqhi}
-+ {9.75n} {dqhi} {9.75n+tr} {dqlo} {11n+sk} {dqlo} {11n+sk+tr} {dqhi} {12.25n} {dqhi}
-+ {12.25n+tr} {dqlo} {13.5n-sk} {dqlo} {13.5n-sk+tr} {dqhi} {14.75n} {dqhi} {14.75n+tr} {dqlo})
-van an 0 pwl(0 {dqhi} {1n+sk} {dqhi} {1n+sk+tr} {dqlo} {2.25n} {dqlo} {2.25n+tr} {dqhi}
-+ {3.5n-sk} {dqhi} {3.5n-sk+tr} {dqlo} {4.75n} {dqlo} {4.75n+tr} {dqhi} {6n+sk} {dqhi}
-+ {6n+sk+tr} {dqlo} {7.25n} {dqlo} {7.25n+tr} {dqhi} {8.5n-sk} {dqhi} {8.5n-sk+tr} {dqlo}
-+ {9.75n} {dqlo} {9.75n+tr} {dqhi} {11n+sk} {dqhi} {11n+sk+tr} {dqlo} {12.25n} {dqlo}
-+ {12.25n+tr} {dqhi} {13.5n-sk} {dqhi} {13.5n-sk+tr} {dqlo} {14.75n} {dqlo} {14.75n+tr} {dqhi})
+* DQ path, rising edges at the DQS ones plus sk0 to sk5 (+skew on even
+* strobes and -skew on odd strobes unless set), falling edges at the DQS ones
+vap ap 0 pwl(0 {dqlo} {1n+sk0} {dqlo} {1n+sk0+tr} {dqhi} {2.25n} {dqhi} {2.25n+tr} {dqlo}
++ {3.5n+sk1} {dqlo} {3.5n+sk1+tr} {dqhi} {4.75n} {dqhi} {4.75n+tr} {dqlo} {6n+sk2} {dqlo}
++ {6n+sk2+tr} {dqhi} {7.25n} {dqhi} {7.25n+tr} {dqlo} {8.5n+sk3} {dqlo} {8.5n+sk3+tr} {dqhi}
++ {9.75n} {dqhi} {9.75n+tr} {dqlo} {11n+sk4} {dqlo} {11n+sk4+tr} {dqhi} {12.25n} {dqhi}
++ {12.25n+tr} {dqlo} {13.5n+sk5} {dqlo} {13.5n+sk5+tr} {dqhi} {14.75n} {dqhi} {14.75n+tr} {dqlo})
+van an 0 pwl(0 {dqhi} {1n+sk0} {dqhi} {1n+sk0+tr} {dqlo} {2.25n} {dqlo} {2.25n+tr} {dqhi}
++ {3.5n+sk1} {dqhi} {3.5n+sk1+tr} {dqlo} {4.75n} {dqlo} {4.75n+tr} {dqhi} {6n+sk2} {dqhi}
++ {6n+sk2+tr} {dqlo} {7.25n} {dqlo} {7.25n+tr} {dqhi} {8.5n+sk3} {dqhi} {8.5n+sk3+tr} {dqlo}
++ {9.75n} {dqlo} {9.75n+tr} {dqhi} {11n+sk4} {dqhi} {11n+sk4+tr} {dqlo} {12.25n} {dqlo}
++ {12.25n+tr} {dqhi} {13.5n+sk5} {dqhi} {13.5n+sk5+tr} {dqlo} {14.75n} {dqlo} {14.75n+tr} {dqhi})
 
 * bias lines, 40 uA each
 iib2 vdda ib2 40u
@@ -169,6 +175,61 @@ echo core_slope_mv_ps = $&core_slope_mv_ps
 echo core_latency_ps = $&core_latency_ps
 echo lead_latency_ps = $&lead_latency_ps
 echo core_ma = $&core_ma
+
+* ----------------------------------------------------------------------------
+* Hysteresis, in phase
+* ----------------------------------------------------------------------------
+
+* Strobe 3 follows a +20 ps strobe and strobe 5 a -20 ps one. A binary
+* search on each finds the skew at which its decision flips; the difference
+* is the band the previous decision opens. The loop vectors live in the
+* const plot, so they outlive each run.
+setplot const
+let after_lag_low   = -3
+let after_lag_high  = 3
+let after_lead_low  = -3
+let after_lead_high = 3
+let step = 0
+alterparam flip_mode = 0
+alterparam sk0 = 20e-12
+alterparam sk1 = -20e-12
+alterparam sk2 = 20e-12
+alterparam sk4 = -20e-12
+while step < 7
+  let after_lag  = (after_lag_low + after_lag_high) / 2
+  let after_lead = (after_lead_low + after_lead_high) / 2
+  let test_lag  = after_lag * 1e-12
+  let test_lead = after_lead * 1e-12
+  alterparam sk3 = $&test_lag
+  alterparam sk5 = $&test_lead
+  reset
+  tran 1p 15n 0 2p
+  let vq = v(qp) - v(qn)
+  let tread = 1.085e-9 + 3 * 2.5e-9 + 1.2e-9
+  meas tran qlag find vq at=$&tread
+  let tread = tread + 5e-9
+  meas tran qlead find vq at=$&tread
+  * q high means lead, so the flip point lies above the tested skew
+  if qlag > 0
+    let after_lag_low = after_lag
+  else
+    let after_lag_high = after_lag
+  end
+  if qlead > 0
+    let after_lead_low = after_lead
+  else
+    let after_lead_high = after_lead
+  end
+  let step = step + 1
+end
+let flip_after_lag_ps  = (after_lag_low + after_lag_high) / 2
+let flip_after_lead_ps = (after_lead_low + after_lead_high) / 2
+let hysteresis_ps      = flip_after_lead_ps - flip_after_lag_ps
+let hysteresis_mv      = hysteresis_ps * slope_sum / 2
+echo flip_after_lag_ps = $&flip_after_lag_ps
+echo flip_after_lead_ps = $&flip_after_lead_ps
+echo hysteresis_ps = $&hysteresis_ps
+echo hysteresis_mv = $&hysteresis_mv
 .endc
 
 .end

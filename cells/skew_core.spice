@@ -20,11 +20,11 @@ xtwin   pap  pan  tclkp tclkn ib6 pd vdda vssa clock_driver
 * decision latch
 xlat    dp   dn   clkp clkn qp qn ib7 pd vdda vssa cml_latch
 
-* twin of the latch clock inputs, 30 um of gate on each side
-xtwlm1  vssa tclkn vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xtwlm2  vssa tclkp vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xtwls1  vssa tclkp vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xtwls2  vssa tclkn vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* twin of the latch clock inputs, 22 um of gate on each side
+xtwlm1  vssa tclkn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xtwlm2  vssa tclkp vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xtwls1  vssa tclkp vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xtwls2  vssa tclkn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * wire estimates
 cw_pap  pap  vssa 10f
