@@ -37,7 +37,8 @@ vflip flip 0 {flip*vdd}
 vpd   pd   0 0
 
 .tran 10p 19n
-.save v(capq) v(lead) v(strobe)
+.save v(capq) v(lead) v(strobe) v(xdut.lap) v(xdut.lan) v(xdut.lbp) v(xdut.lbn)
++ v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.clkp) v(xdut.xcore.clkn)
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -49,5 +50,13 @@ vpd   pd   0 0
 .meas tran q3 find v(capq) at=16n
 .meas tran q4 find v(capq) at=18.5n
 .meas tran errors param='abs(lead_expected-floor(q1/vccd+0.5)) + abs(lead_expected-floor(q2/vccd+0.5)) + abs(lead_expected-floor(q3/vccd+0.5)) + abs(lead_expected-floor(q4/vccd+0.5))'
+
+* skew at the core input and latch input at the clock edge, strobe at 15 ns
+.meas tran tdq when v(xdut.lap)=v(xdut.lan) cross=1 from=15n to=15.6n
+.meas tran tdqs when v(xdut.lbp)=v(xdut.lbn) cross=1 from=15n to=15.6n
+.meas tran core_skew_ps param='(tdq-tdqs)*1e12'
+.meas tran vdp find v(xdut.xcore.dp) when v(xdut.xcore.clkp)=v(xdut.xcore.clkn) rise=1 from=15n to=15.8n
+.meas tran vdn find v(xdut.xcore.dn) when v(xdut.xcore.clkp)=v(xdut.xcore.clkn) rise=1 from=15n to=15.8n
+.meas tran latch_input_mv param='(vdp-vdn)*1e3'
 
 .end
