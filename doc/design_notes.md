@@ -98,3 +98,73 @@ bench (20 minutes).
 The detector came to about 2.5 s per ns of transient against the 1.5 s assumed. It holds 490 MOS devices where
 350 were planned, 188 of them in the two multiplexers with their decoders. The planted fault re-ran
 the `polarity` row at three corners in 82 s of wall time.
+
+## 5 Decision latch
+
+The master input pair of `cml_latch` has its own tail and no clock device, so it works at the 1.13 V output common
+mode of `tvc_amp` at the slow corner. It is never switched off, so the master must hold its decision against a
+full-scale conversion pulse of either sign (about 550 mV) while the clock is high, which is when the pulse of the
+other pair of edges arrives if the DQ duty cycle differs from that of DQS. The regeneration tail is therefore
+320 uA, four times the input tail. At 200 uA, decisions were lost at the fast corner. The slave clock pair is
+unequal (4 um on `clkp`, 10 um on `clkn`), so the slave opens after the master has begun to regenerate and closes
+before the master lets go on the falling clock. A 6 um gate load on `clkp` balances the two clock lines.
+
+The latch's memory of the previous decision came from the slave input pair. When the slave follows a new decision,
+its 0.4 V output swing couples back through the gate-drain overlap of its input pair and pulls the master towards
+the old decision while the master is still deciding. With the slave driven from ideal buffers, the hysteresis
+fell from 5.6 mV to 0.2 mV. Two off devices of half the slave input width, with source and drain joined to the
+opposite slave output, now cancel the overlap coupling. The cancellation uses only overlap capacitance, so it tracks over the corners.
+
+The next table lists what `block_latch` and `block_core` print. `block_latch` drives the clock at 0.22 V per side
+and 3.6 mV/ps at the crossing, as the clock driver does, and ramps the input in 0.17 mV steps. Its hold test
+places a 400 ps full-scale pulse of the opposite sign at eleven positions from 700 ps before to 300 ps after the
+falling clock crossing, and counts the decisions lost over four strobes at each (88 in all). `block_core` finds the
+flip point after a +20 ps strobe and after a -20 ps strobe by binary search to 0.05 ps, and gives their difference
+as the hysteresis.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Latch hysteresis, `block_latch` (mV) | 0.11 | 0.11 | 0.11 |
+| Decisions lost to full-scale pulses, `block_latch` (of 88) | 0 | 0 | 0 |
+| Latch clock to q (ps) | 124 | 126 | 125 |
+| Latch clock to `lead` (ps) | 406 | 441 | 381 |
+| Regeneration tail node with the clock low (V) | 0.40 | 0.19 | 0.62 |
+| Latch and `cml2cmos` current, bias lines included (mA) | 0.72 | 0.66 | 0.75 |
+| Hysteresis in skew, `block_core` (ps) | -0.05 | 0.00 | -0.09 |
+| Hysteresis at the latch input, `block_core` (mV) | -0.31 | 0.00 | -0.48 |
+| Clock to conversion peak, mean and worst (ps) | 7.1, 9.9 | 9.1, 11.4 | 6.3, 8.7 |
+| Conversion slope at the clock edge (mV per ps of skew) | 6.57 | 7.37 | 5.15 |
+| Core latency, DQS-path crossing to 90 % of q and to `lead` (ps) | 354, 509 | 398, 604 | 369, 467 |
+| Core and `cml2cmos` current, bias lines included (mA) | 2.88 | 2.73 | 2.98 |
+
+The hysteresis figures are within one step of the ramp or of the search, and a negative figure only means that
+the last step fell the other way. The latch as it was before these changes showed 5.1 mV in the new `block_latch`
+at typical, lost 44 of the 88 decisions in its hold test, and showed 1.97 ps (13.0 mV) in `block_core` at typical.
+
+The `duty` bench runs the whole detector on lane 7 and moves the DQ edge that is not compared (falling in phase,
+rising out of phase) by `duty_ps` from its place at 50 % duty cycle, positive meaning earlier. It counts wrong
+decisions over four strobes read from the capture flop, and prints the skew between the two converter outputs
+(`core_skew_ps`) and the latch input at the rising clock edge (`latch_input_mv`) on the last strobe. The next table
+lists the wrong decisions at each corner.
+
+| Corner, mode, skew | -400 ps | -200 ps | -90 ps | +90 ps | +200 ps | +400 ps |
+|---|---|---|---|---|---|---|
+| Typical, in phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 2 |
+| Typical, in phase, +5 ps | 3 | 0 | 0 | 0 | 0 | 0 |
+| Typical, out of phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 3 |
+| Typical, out of phase, +5 ps | 2 | 0 | 0 | 0 | 0 | 0 |
+| Slow, in phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| Slow, in phase, +5 ps | 1 | 0 | 0 | 0 | 0 | 0 |
+| Slow, out of phase, -5 ps | 0 | 0 | 0 | 0 | 2 | 3 |
+| Slow, out of phase, +5 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| Fast, in phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 4 |
+| Fast, in phase, +5 ps | 4 | 0 | 0 | 0 | 0 | 0 |
+| Fast, out of phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 3 |
+| Fast, out of phase, +5 ps | 4 | 0 | 0 | 0 | 0 | 0 |
+
+Every wrong decision in the table has a latch input of the wrong sign at the clock edge. The latch holds what it
+decides, and the errors come from the front end, which moves the compared edge at the converter outputs by about
+1.2 ps (slow), 1.6 ps (typical) and 2.2 ps (fast) for every 100 ps that the other DQ edge moves, in the direction
+of the move. Out of phase at the slow corner the converter outputs also start 3.9 ps away from the pin skew, which
+leaves 1.1 ps of margin at -5 ps. A DQ duty cycle within 90 ps (3.6 % at 400 MHz) of that of DQS is met at every
+corner, and 200 ps at all but that one.
