@@ -137,9 +137,16 @@ as the hysteresis.
 | Core latency, DQS-path crossing to 90 % of q and to `lead` (ps) | 354, 509 | 398, 604 | 369, 467 |
 | Core and `cml2cmos` current, bias lines included (mA) | 2.88 | 2.73 | 2.98 |
 
-The hysteresis figures are within one step of the ramp or of the search, and a negative figure only means that
-the last step fell the other way. The latch as it was before these changes showed 5.1 mV in the new `block_latch`
-at typical, lost 44 of the 88 decisions in its hold test, and showed 1.97 ps (13.0 mV) in `block_core` at typical.
+The hysteresis figures are within one step of the ramp or of the search, and a negative figure only means that the
+last step fell the other way. The latch as it was before these changes showed 5.1 mV in the new `block_latch` at
+typical, lost 44 of the 88 decisions in its hold test, and showed 1.97 ps (13.0 mV) in `block_core` at typical. A
+copy of `block_latch` with mismatch switched on and only the rising ramp (24 seeds at typical, the same seeds for
+both latches) gives an input-referred offset sigma of 8.6 mV against 9.1 mV before. The input pair is unchanged and
+the wider regeneration pair contributes less.
+
+With this latch the whole detector draws 5.18 mA active and 0.77 uA in power-down (`current`, typical), its
+systematic offset is 0.02 ps in phase and -0.22 ps out of phase (`offset`, typical), and `polarity` makes no wrong
+decision at +5 and -5 ps in either mode at the three corners.
 
 The `duty` bench runs the whole detector on lane 7 and moves the DQ edge that is not compared (falling in phase,
 rising out of phase) by `duty_ps` from its place at 50 % duty cycle, positive meaning earlier. It counts wrong
@@ -162,9 +169,11 @@ lists the wrong decisions at each corner.
 | Fast, out of phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 3 |
 | Fast, out of phase, +5 ps | 4 | 0 | 0 | 0 | 0 | 0 |
 
-Every wrong decision in the table has a latch input of the wrong sign at the clock edge. The latch holds what it
-decides, and the errors come from the front end, which moves the compared edge at the converter outputs by about
-1.2 ps (slow), 1.6 ps (typical) and 2.2 ps (fast) for every 100 ps that the other DQ edge moves, in the direction
-of the move. Out of phase at the slow corner the converter outputs also start 3.9 ps away from the pin skew, which
-leaves 1.1 ps of margin at -5 ps. A DQ duty cycle within 90 ps (3.6 % at 400 MHz) of that of DQS is met at every
-corner, and 200 ps at all but that one.
+Every run with wrong decisions has a latch input of the wrong sign at the clock edge of the last strobe, or one
+within 0.2 mV of zero (slow, in phase, +5 ps, -400 ps). The latch holds what it decides, and the errors come from
+the front end. It moves the compared edge at the converter outputs later by about 1.2 ps (slow), 1.6 ps (typical)
+and 2.2 ps (fast) for every 100 ps that the other DQ edge moves earlier, and earlier for a later edge. Out of phase
+at the slow corner the margin is small even at 50 % duty cycle, because the converter outputs sit about 3.9 ps from
+the pin skew there (midway between the -90 ps and +90 ps runs). The latch input at -5 ps is 8.4 mV at -90 ps and
+1.0 mV at +90 ps. A DQ duty cycle within 90 ps (3.6 % at 400 MHz) of that of DQS is met at every corner, and 200 ps
+at all but that one.
