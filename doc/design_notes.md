@@ -148,6 +148,18 @@ With this latch the whole detector draws 5.18 mA active and 0.77 uA in power-dow
 systematic offset is 0.02 ps in phase and -0.22 ps out of phase (`offset`, typical), and `polarity` makes no wrong
 decision at +5 and -5 ps in either mode at the three corners.
 
+The `memory` bench searches the whole detector's flip point in phase, to 0.03 ps, on a strobe that follows a +20 ps
+strobe and on one that follows a -20 ps strobe. The next table lists what it prints.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Flip point after a lagging strobe (ps) | 0.05 | 0.02 | 0.02 |
+| Flip point after a leading strobe (ps) | -0.02 | 0.02 | -0.14 |
+| Hysteresis (ps) | -0.06 | 0.00 | -0.16 |
+
+The small negative figures do not come from the latch. The earlier edges of the lane move the compared edge at the
+converter outputs the other way, as the duty-cycle figures below show, and most at the fast corner.
+
 The `duty` bench runs the whole detector on lane 7 and moves the DQ edge that is not compared (falling in phase,
 rising out of phase) by `duty_ps` from its place at 50 % duty cycle, positive meaning earlier. It counts wrong
 decisions over four strobes read from the capture flop, and prints the skew between the two converter outputs
