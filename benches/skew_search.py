@@ -345,7 +345,7 @@ class Search:
         skew, figure, lead = self.points[-1]
         if not self.agrees(self.points[-1]):
             slope = self.slope or self.measured_slope() or -1e-3
-            step = max(2 * self.tolerance, 2 * abs(figure / slope))
+            step = 0.9 * self.tolerance if abs(figure / slope) < self.tolerance else 2 * abs(figure / slope)
             guess = skew + step if lead else skew - step
             return guess if low < guess < high else (low + high) / 2
         if high - low < 4 * self.tolerance:
@@ -383,6 +383,7 @@ class Search:
         self.points.append((skew, figure, lead))
         bracket = self.bracket()
         self.done = bracket is not None and bracket[1][0] - bracket[0][0] < self.tolerance
+
 
     def spread(self, count):
         """count trial skews for one run: a wide row first, then a row 1 ps apart about the expected zero."""
@@ -534,33 +535,56 @@ def offset_bench(simulate, flip, sample, log=sys.stdout):
     return figures
 
 
-RIPPLE_GROUPS = (0.0, 45.0, 90.0, 135.0)   # the first test strobe's phase; the second sits 180 degrees on
+RIPPLE_WARMUPS = (0.0, 45.0)           # the first test strobe's phase after each rippled warm-up
+RIPPLE_TESTS = 4                       # test strobes a transient, one after another, 90 degrees apart
+RIPPLE_PROBE_PS = 0.5                  # the tests sit this far past the quiet flip point, on its lag side
+RIPPLE_LINEAR_PS = 0.4                 # a larger estimated shift is searched in full
 
 
 def ripple_bench(simulate, flip, mvpp, mhz, log=sys.stdout):
     """Largest move of the flip point over eight ripple phases against the same strobes without ripple.
 
-    Two test strobes 5 ns apart see phases 180 degrees apart at 100 MHz, each after a lagging strobe.
-    Each rippled search starts from the quiet flip point of its strobe, with the quiet slope.
+    The quiet flip point comes from a full search. Four test strobes then follow one another 90 degrees
+    apart on a 100 MHz ripple, each RIPPLE_PROBE_PS past that flip point so that every decision, and the
+    history of the next strobe, is lag. The move of the latch figure of each against the same strobe
+    without ripple, over the quiet slope, is the shift at that phase. Two rippled warm-ups, 45 degrees
+    apart, give the eight phases. A phase whose estimated shift passes RIPPLE_LINEAR_PS is searched in full.
     """
     histories = [HISTORY_PS, HISTORY_PS]
     try:
         quiet, searches, runs = search(simulate, flip, histories, warmup=RIPPLE_WARMUP_STROBES)
-        seeds = [(flip_ps, each.measured_slope()) for flip_ps, each in zip(quiet, searches)]
+        flip_ps, slope = quiet[0], searches[0].measured_slope()
+        if slope >= 0:
+            raise RunFailed("the quiet search gave no slope of the latch figure")
+        probe = round(flip_ps + RIPPLE_PROBE_PS, 4)
+        tests = Pattern(flip, [HISTORY_PS] + [probe] * RIPPLE_TESTS, list(range(1, RIPPLE_TESTS + 1)))
+        base = [figure for figure, _ in simulate(tests, None, True)]
+        runs += 1
         shifts = {}
-        for degrees in RIPPLE_GROUPS:
-            flips, _, more = search(simulate, flip, histories, ripple=(mvpp, mhz, degrees), seeds=seeds,
-                                    warmup=RIPPLE_WARMUP_STROBES)
-            runs += more
-            for index, (flip_ps, base) in enumerate(zip(flips, quiet)):
-                shifts[(degrees + 180 * index) % 360] = flip_ps - base
+        for degrees in RIPPLE_WARMUPS:
+            warm_up(simulate, flip, [HISTORY_PS], (mvpp, mhz, degrees), True, RIPPLE_WARMUP_STROBES)
+            rippled = simulate(tests, search_ripple((mvpp, mhz, degrees), tests), True)
+            runs += 2
+            for index, ((figure, _), reference) in enumerate(zip(rippled, base)):
+                phase = (degrees + 90 * index) % 360
+                shifts[phase] = -(figure - reference) / slope
+                if abs(shifts[phase]) > RIPPLE_LINEAR_PS:
+                    shifts[phase], more = ripple_search(simulate, flip, mvpp, mhz, phase, flip_ps, slope)
+                    shifts[phase] -= flip_ps
+                    runs += more
     except WindowEdge as edge:
         print(f"ripple: {edge}, so the flip point lies outside +-{WINDOW_PS:g} ps", file=log)
         return {"shift_ps": 10 * WINDOW_PS}
     for degrees in sorted(shifts):
         print(f"ripple phase {degrees:5.1f} degrees: shift {shifts[degrees]:+.3f} ps", file=log)
-    return {"quiet_ps": quiet[0], "quiet_second_ps": quiet[1], "shift_ps": max(abs(shift) for shift in shifts.values()),
-            "runs": runs}
+    return {"quiet_ps": flip_ps, "shift_ps": max(abs(shift) for shift in shifts.values()), "runs": runs}
+
+
+def ripple_search(simulate, flip, mvpp, mhz, degrees, start, slope):
+    """The flip point with ripple at one phase, by a full search from the quiet one."""
+    flips, _, runs = search(simulate, flip, [HISTORY_PS], ripple=(mvpp, mhz, degrees), seeds=[(start, slope)],
+                            warmup=RIPPLE_WARMUP_STROBES)
+    return flips[0], runs
 
 
 def main(argv):

@@ -61,7 +61,8 @@ def stand_in(flips, band=0.0, slope=0.028, saturation=0.3, shift=None, figure_of
             history, skew = pattern.skews[strobe - 1], pattern.skews[strobe]
             flip_point = flips[min(index, len(flips) - 1)] + (band / 2 if history < 0 else -band / 2) + drift * strobe
             if ripple and shift:
-                flip_point += shift((ripple[2] + 180 * index) % 360)
+                # 100 MHz ripple against 2.5 ns strobes: 90 degrees a strobe from the first test strobe
+                flip_point += shift((ripple[2] + 90 * (strobe - pattern.tests[0])) % 360)
             figure = saturation * math.tanh(slope * (flip_point + figure_offset - skew) / saturation)
             results.append((figure, 1.0 if skew < flip_point else -1.0))
         return results
@@ -132,10 +133,12 @@ def test_search_fails_on_decisions_that_are_not_monotonic():
 # Ripple: the worst shift over the phases, whichever phase holds it
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("shift_a, shift_b, worst", [(0.8, -1.3, 1.3), (-1.3, 0.8, 1.3), (1.7, 0.4, 1.7)])
+@pytest.mark.parametrize("shift_a, shift_b, worst", [(0.3, -0.35, 0.35), (-0.35, 0.3, 0.35), (0.8, -1.3, 1.3),
+                                                     (-1.3, 0.8, 1.3), (1.7, 0.4, 1.7)])
 def test_ripple_takes_the_largest_shift(shift_a, shift_b, worst):
-    shifts = {90.0: shift_a, 270.0: shift_b}
-    simulate = stand_in([-2.1, -2.0], shift=lambda degrees: shifts.get(degrees, 0.2))
+    # shifts under 0.4 ps come from the linear estimate, larger ones from a full search
+    shifts = {45.0: shift_a, 270.0: shift_b}
+    simulate = stand_in([-2.1], shift=lambda degrees: shifts.get(degrees, 0.2))
     figures = skew_search.ripple_bench(simulate, 1, 50, 100, log=io.StringIO())
     assert figures["quiet_ps"] == pytest.approx(-2.1, abs=0.03)
     assert figures["shift_ps"] == pytest.approx(worst, abs=0.05)
@@ -152,7 +155,7 @@ def test_ripple_warm_up_fades_in_and_the_search_continues_its_phase():
     simulate = stand_in([0.0, 0.0])
     skew_search.ripple_bench(simulate, 0, 50, 100, log=io.StringIO())
     warmups = [pattern for pattern in simulate.calls if pattern.warmup]
-    assert len(warmups) == 1 + len(skew_search.RIPPLE_GROUPS)
+    assert len(warmups) == 1 + len(skew_search.RIPPLE_WARMUPS)
     warmup = skew_search.Pattern(0, [60.0] * skew_search.RIPPLE_WARMUP_STROBES, [], warmup=True)
     trial = skew_search.pattern(0, [60.0, 60.0], [0.0, 0.0])
     reference = trial.crossing(trial.tests[0])
