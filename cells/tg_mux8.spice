@@ -54,17 +54,16 @@ cw_grp1 grp1 vssa 5f
 
 * Output dummy, on while precharging. Closing the new lane takes its channel
 * charge from the attenuator, where it would decay with the attenuator time
-* constant. The dummy opens just before and gives that charge back. It is a
-* little smaller than the lane gate, which centres the error that is left
-* between closing on a high and on a low lane.
-xmdo   out    pd4    out    vssa   sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56
+* constant. The dummy opens just before and gives that charge back. It is
+* smaller than the lane gate, which centres the error that is left between
+* closing on a high and on a low lane.
+xmdo   out    connb  out    vssa   sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 
-* Precharge switch. Its gate falls slowly, so its channel charge goes to the
-* divider rather than to the multiplexer nodes.
-xmpc   tap    slow   out    vssa   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* precharge switch
+xmpc   tap    pre    out    vssa   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * divider, on only while precharging
-xmpt   top    shut   vdda   vdda   sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpt   top    connd  vdda   vdda   sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrpt   top    tap    vssa   sky130_fd_pr__res_high_po w=0.69 l=15.6
 xrpb   tap    vssa   vssa   sky130_fd_pr__res_high_po w=0.69 l=2.6
 
@@ -162,35 +161,19 @@ xmnpb  preb   prew   vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=
 xmppre pre    preb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnpre pre    preb   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* slow gate of the precharge switch
-xmpsl  slow   preb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnsl  slow   preb   vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* The lanes stay open about 0.6 ns past the precharge, until its switch is off.
-xmpdl1 pd1    pre    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmndl1 pd1    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpdl2 pd2    pd1    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmndl2 pd2    pd1    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpdl3 pd3    pd2    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmndl3 pd3    pd2    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpdl4 pd4    pd3    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmndl4 pd4    pd3    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpo1  po     pre    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmpo2  openb  pd4    po     vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmno1  openb  pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmno2  openb  pd4    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpop  open   openb  vdda   vdda   sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnop  open   openb  vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* divider enable
-xmpsh  shut   open   vdda   vdda   sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnsh  shut   open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* output dummy gate, and the divider enable, released after the precharge switch
+xmpdv1 conn   pre    vdda   vdda   sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmndv1 conn   pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpdv2 connb  conn   vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmndv2 connb  conn   vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdv3 connd  connb  vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmndv3 connd  connb  vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The new lane gate and the group drivers draw about 100 fC from vquiet,
 * which would leave it 40 mV low for the 100 ns of its filter and the new
 * lane slow by a few ps. vquiet is tied to vdda from the start of the
 * precharge until about 1 ns after the new lane closes.
-xmbs   hold2  open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbs   hold2  pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrbs   vdda   hold2  vssa   sky130_fd_pr__res_high_po w=0.35 l=100
 xcbs   hold2  vssa   sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xmpbo1 boost  hold2  vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -220,9 +203,9 @@ xmna00 enb0   sn0    na0    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmna01 na0    sn1    nb0    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmna02 nb0    s2b    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpe0a ne0    enb0   vquiet vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpe0b en0    open   ne0    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe0b en0    pre    ne0    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmne0a en0    enb0   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne0b en0    open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne0b en0    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpx0  enx0   en0    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnx0  enx0   en0    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lane 1
@@ -233,9 +216,9 @@ xmna10 enb1   sp0    na1    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmna11 na1    sn1    nb1    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmna12 nb1    s2b    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpe1a ne1    enb1   vquiet vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpe1b en1    open   ne1    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe1b en1    pre    ne1    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmne1a en1    enb1   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne1b en1    open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne1b en1    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpx1  enx1   en1    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnx1  enx1   en1    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lane 2
@@ -246,9 +229,9 @@ xmna20 enb2   sn0    na2    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmna21 na2    sp1    nb2    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmna22 nb2    s2b    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpe2a ne2    enb2   vquiet vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpe2b en2    open   ne2    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe2b en2    pre    ne2    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmne2a en2    enb2   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne2b en2    open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne2b en2    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpx2  enx2   en2    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnx2  enx2   en2    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lane 3
@@ -259,9 +242,9 @@ xmna30 enb3   sp0    na3    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmna31 na3    sp1    nb3    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmna32 nb3    s2b    vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpe3a ne3    enb3   vquiet vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpe3b en3    open   ne3    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe3b en3    pre    ne3    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmne3a en3    enb3   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne3b en3    open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne3b en3    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpx3  enx3   en3    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnx3  enx3   en3    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lane 4
@@ -272,9 +255,9 @@ xmna40 enb4   sn0    na4    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmna41 na4    sn1    nb4    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmna42 nb4    s2     vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpe4a ne4    enb4   vquiet vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpe4b en4    open   ne4    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe4b en4    pre    ne4    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmne4a en4    enb4   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne4b en4    open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne4b en4    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpx4  enx4   en4    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnx4  enx4   en4    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lane 5
@@ -285,9 +268,9 @@ xmna50 enb5   sp0    na5    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmna51 na5    sn1    nb5    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmna52 nb5    s2     vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpe5a ne5    enb5   vquiet vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpe5b en5    open   ne5    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe5b en5    pre    ne5    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmne5a en5    enb5   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne5b en5    open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne5b en5    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpx5  enx5   en5    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnx5  enx5   en5    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lane 6
@@ -298,9 +281,9 @@ xmna60 enb6   sn0    na6    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmna61 na6    sp1    nb6    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmna62 nb6    s2     vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpe6a ne6    enb6   vquiet vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpe6b en6    open   ne6    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe6b en6    pre    ne6    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmne6a en6    enb6   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne6b en6    open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne6b en6    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpx6  enx6   en6    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnx6  enx6   en6    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lane 7
@@ -311,9 +294,9 @@ xmna70 enb7   sp0    na7    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 xmna71 na7    sp1    nb7    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmna72 nb7    s2     vssa   vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpe7a ne7    enb7   vquiet vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpe7b en7    open   ne7    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe7b en7    pre    ne7    vquiet sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmne7a en7    enb7   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne7b en7    open   vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne7b en7    pre    vssa   vssa   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpx7  enx7   en7    vdda   vdda   sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnx7  enx7   en7    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -323,7 +306,7 @@ xmnx7  enx7   en7    vssa   vssa   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 
 * The pass gates couple their gate voltage into the signal at the attenuator
 * output, and supply ripple moved the out-of-phase flip point by several ps.
-* The decoder and every gate in this cell run from an RC-filtered rail
+* The decoder and the NMOS gate drivers run from an RC-filtered rail
 * (50 kohm, 2 pF, 100 ns), which carries current only when sel moves.
 xrq    vdda   vquiet vssa sky130_fd_pr__res_high_po w=0.35 l=55
 xcq    vquiet vssa   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
