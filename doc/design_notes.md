@@ -98,3 +98,47 @@ bench (20 minutes).
 The detector came to about 2.5 s per ns of transient against the 1.5 s assumed. It holds 490 MOS devices where
 350 were planned, 188 of them in the two multiplexers with their decoders. The planted fault re-ran
 the `polarity` row at three corners in 82 s of wall time.
+
+## 5 Lane change
+
+When `sel` moves, the multiplexer opens every lane gate, sets its inner nodes to 0.175 vdda from a divider that is
+switched on only for that time, and then closes the new lane. An idle attenuator output is centred on the same
+level, so to first order the new lane starts on its settled level and nothing is left to decay with the
+attenuator time constant (about 10 ns at typical). Before this change the new lane shared charge with nodes that
+still held the old lane's level. The sequence is timed from the `sel` inputs alone: each bit reaches the decoder
+through an RC delay of about 1 ns, a difference across that delay starts the precharge pulse, and the pulse ends
+about 1.4 ns after the decoder has moved. The new lane closes about 2.5 ns after `sel` moves, so the first strobe
+after a change carries no valid DQ edge. The divider and the sequence draw current only while `sel` moves.
+
+Two smaller effects are compensated. Closing the 12 um lane gate takes its channel charge from the attenuator. A
+dummy gate on the multiplexer output, on during the precharge, opens just before the lane closes and returns most
+of it. The new lane gate and the group drivers also take about 100 fC from the filtered gate rail `vquiet`, which
+left it 40 mV low for the 100 ns of its filter and the new lane a few ps slow, so a PMOS ties `vquiet` to vdda from
+the start of the sequence until about 1 ns after the lane closes. The timing logic itself runs from vdda.
+
+What is left depends on the level of the new lane at the moment it closes, and is larger when the group changes
+too. Its cause has not been traced. A variant that closed the lane 0.6 ns after the precharge, behind a slowly
+opened precharge switch, doubled it. The dummy is sized to centre it about zero. The lane that was left is
+disturbed by about 40 mV and recovers with the idle attenuator time constant (about 7 ns at typical), so it should
+not be selected again within about 30 ns.
+
+The next table lists what `lane_change` prints, run on 2026-12-20 with `sel` moving a quarter period before a
+rising DQS edge (`sel_at` = -625 ps). The settle figure is the last strobe after the change whose DQ delay is more
+than 1 ps from that of a run with `sel` on the new lane throughout. The first valid strobe is the third at every
+corner, and the second at typical and fast for some cases. Before this change the typical run gave -129 ps on the
+first strobe after lane 6 to 7 and still -7.9 ps on the twelfth.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Last strobe outside 1 ps, lane 6 to 7, in-phase and out-of-phase | 7, 5 | 3, 2 | 5, 6 |
+| Last strobe outside 1 ps, lane 7 to 3, in-phase and out-of-phase | 6, 6 | 5, 7 | 6, 5 |
+| Largest error from the third strobe on (ps) | 2.73 | 2.33 | 3.17 |
+| Drift of the settled run over 12 strobes (ps) | 2.57 | 2.74 | 2.60 |
+
+The settled run starts with the new lane already selected and itself drifts by up to 2.7 ps over the window, most
+of it in the first strobes, because the selected attenuator does not start exactly on its periodic steady state.
+The error figures carry part of that drift. With `sel_at` = +625 ps the new lane closes at the other data level,
+and development runs at typical gave 0.7 ps (lane 6 to 7) and 0.9 ps (lane 7 to 3) on the third strobe.
+The precharge costs the multiplexer path about 1.5 ps of time constant (16.4, 19.3 and 16.2 ps on `block_mux`
+against 15.2, 17.9 and 14.6 ps before) and changes front-end rise against fall on `block_lvc` by at most 0.1 ps.
+
