@@ -118,9 +118,10 @@ the start of the sequence until about 1 ns after the lane closes. The timing log
 
 What is left depends on the level of the new lane at the moment it closes, and is larger when the group changes
 too. Its cause has not been traced. A variant that closed the lane 0.6 ns after the precharge, behind a slowly
-opened precharge switch, doubled it. The dummy is sized to centre it about zero. The lane that was left is
-disturbed by about 40 mV and recovers with the idle attenuator time constant (about 7 ns at typical), so it should
-not be selected again within about 30 ns.
+opened precharge switch, doubled it. The dummy is sized to centre it about zero. In development runs of
+an earlier variant the lane that was left was disturbed by about 40 mV and recovered with the idle attenuator time
+constant (about 7 ns at typical), so a lane should not be selected again within about 30 ns of leaving it. That has
+not been measured on the final circuit.
 
 The next table lists what `lane_change` prints, run on 2026-12-20 with `sel` moving a quarter period before a
 rising DQS edge (`sel_at` = -625 ps). The settle figure is the last strobe after the change whose DQ delay is more
@@ -138,7 +139,7 @@ first strobe after lane 6 to 7 and still -7.9 ps on the twelfth.
 The settled run starts with the new lane already selected and itself drifts by up to 2.7 ps over the window, most
 of it in the first strobes, because the selected attenuator does not start exactly on its periodic steady state.
 The error figures carry part of that drift. With `sel_at` = +625 ps the new lane closes at the other data level,
-and development runs at typical gave 0.7 ps (lane 6 to 7) and 0.9 ps (lane 7 to 3) on the third strobe.
+and development runs at typical, in-phase, gave 0.7 ps (lane 6 to 7) and 0.9 ps (lane 7 to 3) on the third strobe.
 The precharge costs the multiplexer path about 1.5 ps of time constant (16.4, 19.3 and 16.2 ps on `block_mux`
 against 15.2, 17.9 and 14.6 ps before) and changes front-end rise against fall on `block_lvc` by at most 0.1 ps.
 
