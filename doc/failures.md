@@ -193,3 +193,58 @@ circuits of the last landing), against the -2.22 and -1.10 ps read before, so th
 was set against a transient. Each search now starts from the state that a warm-up transient of 20 strobes (10 for
 the ripple bench, whose quiet and rippled searches warm up alike) writes with `wrnodev`, and the offset bench prints
 `settle_ps`, how far the flip point still moves over the next 25 ns (-0.07 ps in both runs above).
+
+## 27 Latch memory came from the slave's Miller kickback
+
+Entry 7 put the hysteresis on the slave's kickback and cut it with a smaller slave pair, which left 5.8 mV. Driving
+the slave inputs from ideal buffers in a copy of `block_latch` took it from 5.6 to 0.2 mV, so the cause is the slave
+itself: when it follows a new decision, its output swing couples back through the gate-drain overlap of its input
+pair and pulls the master towards the old decision while the master is still deciding. Two off 2 um devices, source
+and drain tied to the opposite slave output, cancel that overlap at every corner (4 um over-cancels). `block_latch`
+now shows 0.11 mV at the three corners, and the whole-detector `offset` shows a band of 0.3 ps or less.
+
+## 28 A full-scale pulse on the other pair of edges overturned the held decision
+
+The master input pair is never switched off, and with a 160 uA regeneration tail a full-scale conversion pulse of
+the other sign overturned the held state while the clock was high: 44 of 88 decisions lost in the hold test of
+`block_latch` at typical, and 4 of 4 in `duty` at +90 ps, typical, in-phase, -5 ps. The regeneration tail is now
+320 uA, four times the input tail (200 uA still lost decisions at the fast corner), and the slave clock pair is
+unequal (4 um on `clkp`, 10 um on `clkn`), so the slave closes before the master lets go on the falling clock. No
+decision is lost in the hold test at any corner, and `duty` is clean for a DQ duty-cycle error within 90 ps.
+
+## 29 The lane change is now precharged
+
+Entries 13 and 18 left the lane change to a longer wait. The multiplexer now opens every lane gate when `sel` moves,
+sets its nodes to 0.175 vdda from a divider switched on only for the sequence, and then closes the new lane, so the
+newly selected attenuator starts near its settled level whatever the data. A 9 um output dummy returns the lane
+gate's channel charge as the lane closes. On `lane_change` the DQ delay is within 1 ps of its settled value by the
+eighth strobe after the change at every corner (7 typical, 7 slow, 6 fast), against -129 ps on the first strobe and
+-7.9 ps on the twelfth before (typical). The function bench waits those eight strobes.
+
+## 30 The gate rail dipped after a lane change
+
+A newly closed lane gate and the timing logic took about 100 fC from the RC-filtered gate rail, which stayed 40 to
+80 mV low for the 100 ns of its filter and made the new lane several ps slow (development runs of `lane_change` at
+typical). The timing logic now runs from vdda, and a 40 um PMOS ties the rail to vdda from the start of the
+sequence until about 1 ns after the lane closes.
+
+## 31 Lane-change error depends on the level of the new lane
+
+After the precharge, the error left depends on whether the new lane is high or low when it closes: about 7 ps
+apart at typical, halved by closing right after the precharge and centred to +-2.7 ps by the size of the output
+dummy (`lane_change`, typical). The cause has not been traced, and it sets the eight strobes of entry 29.
+
+## 32 A DQ duty-cycle error moves the compared edge
+
+`duty` shows the compared edge at the converter outputs moving by 1.2 ps (slow), 1.6 ps (typical) and 2.2 ps (fast)
+for every 100 ps that the other DQ edge moves. It comes from the front end ahead of the latch, because every wrong
+decision of `duty` has a latch input of the wrong sign at the clock edge. The detector holds at every corner for a
+DQ duty cycle within 90 ps (3.6% at 400 MHz) of that of DQS, and the datasheet states that. This is not fixed.
+
+## 33 An operating point with the pins at vdd/2 failed
+
+With the converter's degeneration resistor 50% longer, the operating point of the whole detector with every pin at
+vdd/2 failed in gmin and source stepping, and ngspice went on from its transient fallback (`offset` at the slow
+corner, caught by the search's own log check). The pin stages and CMOS gates sit at their switching points there.
+Every simulation now runs with `rshunt=1e12`, with which the same operating point solves in dynamic gmin stepping,
+and the search warm-up starts with the pins at their low level and the latch outputs pointed at one decision.
