@@ -7,7 +7,7 @@ BLOCKS   := block_mux block_lvc block_polarity block_tvc_amp block_latch block_c
 CORNERS  := typical,slow,fast
 SKEWS    := -20,-5,5,20
 
-.PHONY: all setup stimulus demo test unit signoff blocks clean
+.PHONY: all setup stimulus demo test unit signoff blocks budget clean
 
 all: stimulus
 
@@ -46,3 +46,17 @@ blocks:
 
 clean:
 	rm -rf build
+
+# mismatch budget at typical, both modes: device sigmas from a seeded run of
+# each device alone, sensitivities from probe copies of the netlist (about an
+# hour on two processes, never part of CI)
+BUDGET := build/budget
+budget: setup stimulus
+	signoff sim signoff/measureskew.toml offset --corner typical --samples 0 --at flip=0 -j 1 --out $(BUDGET)/base0 & pid=$$!; \
+	signoff sim signoff/measureskew.toml offset --corner typical --samples 0 --at flip=1 -j 1 --out $(BUDGET)/base1 \
+	  && wait $$pid
+	python3 benches/budget/sigma.py $(BUDGET)/base0/spec/offset/typical_flip_0.0/run.sp $(BUDGET)/sigma cells > $(BUDGET)/sigma.txt
+	python3 benches/budget/sensitivity.py $(BUDGET)/base0/spec/offset/typical_flip_0.0 $(BUDGET)/mode0 auto 0 > $(BUDGET)/mode0.txt & pid=$$!; \
+	python3 benches/budget/sensitivity.py $(BUDGET)/base1/spec/offset/typical_flip_1.0 $(BUDGET)/mode1 auto 1 > $(BUDGET)/mode1.txt \
+	  && wait $$pid
+	python3 benches/budget/budget.py $(BUDGET)/sigma.txt $(BUDGET)/mode0.txt $(BUDGET)/mode1.txt | tee $(BUDGET)/table.md

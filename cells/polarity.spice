@@ -21,14 +21,15 @@ xmfn2    flipd  flipb  vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad
 xmsd     sd     flipb  tail   vssa  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmsx     sx     flipd  tail   vssa  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* signal quad, direct and crossed, 12 um at about 10 uA/um so the outputs carry 4 to 5 mV/ps
-xmq1     outn   inp    sd     vssa  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmq2     outp   inn    sd     vssa  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmq3     outp   inp    sx     vssa  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmq4     outn   inn    sx     vssa  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* signal quad, direct and crossed, 24 um for matching (each mV here is
+* about 0.8 ps, since the converter output carries only 1.3 mV/ps)
+xmq1     outn   inp    sd     vssa  sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmq2     outp   inn    sd     vssa  sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmq3     outp   inp    sx     vssa  sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmq4     outn   inn    sx     vssa  sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* loads, 1 kohm for a 0.3 V swing at 0.28 mA
-xrlp     vdda   outp   vssa          sky130_fd_pr__res_high_po w=1.41 l=4
-xrln     vdda   outn   vssa          sky130_fd_pr__res_high_po w=1.41 l=4
+* loads, 1.2 kohm, twice the minimum width for matching
+xrlp     vdda   outp   vssa          sky130_fd_pr__res_high_po w=2.82 l=9.16
+xrln     vdda   outn   vssa          sky130_fd_pr__res_high_po w=2.82 l=9.16
 
 .ends polarity
