@@ -20,6 +20,6 @@ spiceinit = os.path.join(os.path.dirname(run_sp), "..", "..", "..", "spice", ".s
 open(os.path.join(out_dir, ".spiceinit"), "w").write(open(spiceinit).read())
 result = subprocess.run(["ngspice", "-b", "lvc_dc.sp"], cwd=out_dir, capture_output=True, text=True)
 figures = [l for l in result.stdout.splitlines() if l.startswith("lvc_")]
-if result.returncode != 0 or len(figures) < 13:
+if result.returncode != 0 or len(figures) < 14:
     sys.exit("lvc_dc: ngspice failed in %s" % out_dir)
 print("\n".join(figures))

@@ -18,7 +18,8 @@ cwn     outn 0 30f
 op
 echo lvc_fp      $&v(xlvc.fp)
 echo lvc_fn      $&v(xlvc.fn)
-echo lvc_sink_vds $&v(xlvc.fp)-v(xlvc.dsp)
+let sink_vds = v(xlvc.fp) - v(xlvc.dsp)
+echo lvc_sink_vds $&sink_vds
 echo lvc_dsp     $&v(xlvc.dsp)
 echo lvc_ncas    $&v(xlvc.ncas)
 echo lvc_outp    $&v(outp)
@@ -26,7 +27,10 @@ echo lvc_csa     $&v(xlvc.csa)
 echo lvc_sb1     $&v(xlvc.sb1)
 echo lvc_pb      $&v(xlvc.pb)
 echo lvc_ib      $&v(ib)
-echo lvc_tail_vds $&v(vdda)-v(xlvc.csa)
+let tail_vds = v(vdda) - v(xlvc.csa)
+let split_tail_vds = v(vdda) - v(xlvc.sb1)
+echo lvc_tail_vds $&tail_vds
+echo lvc_split_tail_vds $&split_tail_vds
 echo lvc_idd     $&i(vdda)
 ac lin 1 1g 1g
 let cin = -imag(i(vin)) / (2 * 3.14159265 * 1e9)
