@@ -98,3 +98,108 @@ bench (20 minutes).
 The detector came to about 2.5 s per ns of transient against the 1.5 s assumed. It holds 490 MOS devices where
 350 were planned, 188 of them in the two multiplexers with their decoders. The planted fault re-ran
 the `polarity` row at three corners in 82 s of wall time.
+
+## 5 Mismatch budget
+
+The offset sigma is budgeted group by group. A group is a set of devices that the layout matches, such as the two
+devices of a pair. Each group's share of the skew offset sigma is its sensitivity (ps of flip point per mV of gate
+offset, or per percent of resistance) times the device sigma of the PDK, times the square root of the number of
+devices in the detector that carry that sensitivity. The shares add as a root sum of squares. `make budget` runs
+every step at typical in about an hour on two processes, and is not part of CI.
+
+### 5.1 Method
+
+Sensitivities come from `benches/budget/sensitivity.py`. It builds a probe copy of the detector netlist in which one
+device of lvc A, polarity A, tvc_amp, the latch, attenuator 7, multiplexer A or the bias has a DC source in series
+with its gate (1 mV) or a resistor 0.5% longer, and runs the `offset` deck cut to the read strobe. The strobe before
+it is always taken at -30 ps, so the previous decision is fixed (the flip point moves by up to 0.9 ps with it). The
+master latch difference 50 to 110 ps after its clock edge grows from the sampled input and is linear in small
+offsets. Its change, divided by its change for 1 ps of skew, gives the sensitivity. Both signs are run and averaged.
+For the lvc sinks this gives 4.0 ps/mV in-phase, against 4.2 ps/mV in an earlier partial budget. For tails the
+reading depends on the read time (a tail moves the common mode and so the regeneration time), and the middle read
+time is used. Devices of lvc B and polarity B are taken to have the sensitivity of their twins in A.
+
+Device sigmas come from `benches/budget/sigma.py`, which places 200 copies of each device as a diode at its working
+current with the PDK mismatch switched on as the sample header of `signoff sim --samples` does (`MC_MM_SWITCH=1`),
+seed 11, and solves one operating point. The spread of the gate voltage, or of a resistor's value, is the device
+sigma. With 200 copies each sigma is known to about 5%. Note that the PDK gives nfet_01v8 far less mismatch at
+L = 0.3 um than area scaling from L = 0.15 um predicts (24/0.3 um gives 1.36 mV, 12/0.15 um gives 3.41 mV), while
+pfet_01v8 follows area scaling.
+
+The attenuator row counts its three resistors (R1 is two units in series) and the vref row one unit of 40. The
+budget leaves out the clock driver and its twin, `cml2cmos`, the strobe and every capacitor.
+
+### 5.2 Budget of the first design
+
+The next table gives the budget of the design as it stood before this section, at typical on 2026-12-20. Its root
+sum of squares, 10.6 ps in both modes, is within 20% of the 30-sample figures of 11.6 ps in-phase and 12.3 ps
+out-of-phase (`offset` at typical, samples 1 to 30). The latch master loads failed to reach an operating point
+in-phase and are not listed (0.2 ps out-of-phase).
+
+| Group | Devices | Device sigma | Sensitivity, in-phase | Sensitivity, out-of-phase | Share, in-phase (ps) | Share, out-of-phase (ps) |
+|---|---|---|---|---|---|---|
+| Attenuator ratio, per % | 2 | 0.293 % | 1.249 ps/% | 1.540 ps/% | 0.63 | 0.78 |
+| Multiplexer lane device | 2 | 3.356 mV | 0.008 ps/mV | 0.007 ps/mV | 0.04 | 0.03 |
+| Multiplexer group device | 2 | 3.356 mV | 0.004 ps/mV | 0.005 ps/mV | 0.02 | 0.02 |
+| lvc shared-source pair | 4 | 4.631 mV | 0.354 ps/mV | 0.292 ps/mV | 3.28 | 2.70 |
+| lvc degenerated pair | 4 | 3.106 mV | 0.352 ps/mV | 0.390 ps/mV | 2.19 | 2.42 |
+| lvc shared tail | 2 | 2.014 mV | 0.031 ps/mV | 0.056 ps/mV | 0.09 | 0.16 |
+| lvc split tails | 4 | 2.014 mV | 0.283 ps/mV | 0.347 ps/mV | 1.14 | 1.40 |
+| lvc sinks | 4 | 0.690 mV | 4.006 ps/mV | 4.290 ps/mV | 5.53 | 5.92 |
+| lvc cascodes | 4 | 2.779 mV | 0.135 ps/mV | 0.143 ps/mV | 0.75 | 0.79 |
+| lvc loads, per % | 4 | 0.950 % | 2.248 ps/% | 1.928 ps/% | 4.27 | 3.66 |
+| lvc degeneration resistor, per % | 2 | 0.577 % | 0.001 ps/% | 0.009 ps/% | 0.00 | 0.01 |
+| vref divider unit, per % | 1 | 0.764 % | 0.001 ps/% | 0.075 ps/% | 0.00 | 0.15 |
+| polarity quads | 4 | 3.414 mV | 0.785 ps/mV | 0.804 ps/mV | 5.36 | 5.49 |
+| polarity mode switches | 2 | 2.727 mV | 0.001 ps/mV | 0.000 ps/mV | 0.00 | 0.00 |
+| polarity tails | 2 | 1.252 mV | 0.138 ps/mV | 0.134 ps/mV | 0.24 | 0.24 |
+| polarity loads, per % | 4 | 1.132 % | 0.620 ps/% | 0.632 ps/% | 1.40 | 1.43 |
+| tvc_amp a pair | 2 | 3.665 mV | 0.407 ps/mV | 0.417 ps/mV | 2.11 | 2.16 |
+| tvc_amp b pair | 2 | 3.665 mV | 0.408 ps/mV | 0.411 ps/mV | 2.11 | 2.13 |
+| tvc_amp tails | 2 | 1.370 mV | 0.120 ps/mV | 0.119 ps/mV | 0.23 | 0.23 |
+| tvc_amp loads, per % | 2 | 0.866 % | 1.014 ps/% | 1.022 ps/% | 1.24 | 1.25 |
+| latch input pair | 2 | 4.796 mV | 0.277 ps/mV | 0.279 ps/mV | 1.88 | 1.89 |
+| latch regeneration pair | 2 | 3.615 mV | 0.122 ps/mV | 0.122 ps/mV | 0.62 | 0.62 |
+| Root sum of squares | | | | | 10.57 | 10.58 |
+
+The converter was the largest contributor. Its sinks ran 250 uA against the 190 uA signal current with 0.1 V of
+overdrive, so 1 mV on a sink gate was 4 ps. Its loads carried 155 uA at the crossing, so 1% between them was 2.2 ps.
+The converter has a gain of about 0.9 from its input to its output (DC transfer at typical), so every stage after it
+sees the same 1.2 to 1.3 mV/ps that the attenuator gives, and the polarity quads at 12/0.15 um weigh as much as the
+converter pairs.
+
+### 5.3 Budget after the redesign
+
+The converter now runs its pairs at twice the width and current, its sinks at 400 uA with L = 1 um and 0.15 V of
+source degeneration (the bias diode and tail reference take the same degeneration), and loads of 1 kohm at four
+times the minimum width. The shared-source pair carries about one fifth of the pair current instead of one third,
+which sets the out-of-phase balance again. The polarity quads are 24/0.3 um, the polarity and tvc_amp loads twice
+the minimum width, and the tvc_amp pairs 10/0.3 um. The next table gives the budget of this design at typical on
+2026-12-20.
+
+| Group | Devices | Device sigma | Sensitivity, in-phase | Sensitivity, out-of-phase | Share, in-phase (ps) | Share, out-of-phase (ps) |
+|---|---|---|---|---|---|---|
+| Attenuator ratio, per % | 2 | 0.300 % | 1.320 ps/% | 1.612 ps/% | 0.69 | 0.84 |
+| lvc shared-source pair | 4 | 4.178 mV | 0.274 ps/mV | 0.214 ps/mV | 2.29 | 1.79 |
+| lvc degenerated pair | 4 | 2.196 mV | 0.470 ps/mV | 0.501 ps/mV | 2.06 | 2.20 |
+| lvc split tails | 4 | 1.307 mV | 0.490 ps/mV | 0.503 ps/mV | 1.28 | 1.31 |
+| lvc sinks | 4 | 0.366 mV | 0.972 ps/mV | 1.006 ps/mV | 0.71 | 0.74 |
+| lvc sink resistor units, per % | 40 | 0.522 % | 0.202 ps/% | 0.222 ps/% | 0.67 | 0.73 |
+| lvc cascodes | 4 | 2.093 mV | 0.071 ps/mV | 0.134 ps/mV | 0.30 | 0.56 |
+| lvc loads, per % | 4 | 0.246 % | 2.228 ps/% | 1.527 ps/% | 1.10 | 0.75 |
+| polarity quads | 4 | 1.360 mV | 0.758 ps/mV | 0.778 ps/mV | 2.06 | 2.12 |
+| polarity tails | 2 | 1.317 mV | 0.149 ps/mV | 0.155 ps/mV | 0.28 | 0.29 |
+| polarity loads, per % | 4 | 0.527 % | 0.876 ps/% | 0.890 ps/% | 0.92 | 0.94 |
+| tvc_amp a pair | 2 | 2.310 mV | 0.366 ps/mV | 0.371 ps/mV | 1.20 | 1.21 |
+| tvc_amp b pair | 2 | 2.310 mV | 0.364 ps/mV | 0.368 ps/mV | 1.19 | 1.20 |
+| tvc_amp tails | 2 | 1.440 mV | 0.714 ps/mV | 0.722 ps/mV | 1.45 | 1.47 |
+| tvc_amp loads, per % | 2 | 0.343 % | 1.237 ps/% | 1.250 ps/% | 0.60 | 0.61 |
+| latch input pair | 2 | 5.118 mV | 0.269 ps/mV | 0.272 ps/mV | 1.95 | 1.97 |
+| latch regeneration pair | 2 | 3.750 mV | 0.004 ps/mV | 0.004 ps/mV | 0.02 | 0.02 |
+| latch master loads, per % | 2 | 0.840 % | 0.164 ps/% | 0.166 ps/% | 0.19 | 0.20 |
+| Root sum of squares | | | | | 5.31 | 5.22 |
+
+The converter's input capacitance at the crossing (AC at 1 GHz, `benches/budget/lvc_dc.sp`) went from 22.7 fF to
+31.6 fF. The remaining budget is spread over many groups. The converter pairs (2.9 ps together) can only shrink with
+more input capacitance or a steeper input, and the latch input pair (2.0 ps) is outside these blocks. Reaching
+3.5 ps needs the converter to have gain, so that the stages after it are divided by more than 1.3 mV/ps.
