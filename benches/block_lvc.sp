@@ -43,18 +43,18 @@ xmuxb   dqsa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa inb vdda vssa tg_
 xlvcb   inb  vref outpb outnb ibb pd vdda vssa lvc
 
 * ----------------------------------------------------------------------------
-* Polarity input estimate, two nfet_01v8 gates and 10 fF on each output
+* Polarity input estimate, two quad gates and 10 fF on each output
 * ----------------------------------------------------------------------------
 
 vquad   quad 0 {vdd-1.0}
-xqpa1   quad outpa quad vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xqpa2   quad outpa quad vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xqna1   quad outna quad vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xqna2   quad outna quad vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xqpb1   quad outpb quad vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xqpb2   quad outpb quad vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xqnb1   quad outnb quad vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xqnb2   quad outnb quad vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xqpa1   quad outpa quad vssa sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xqpa2   quad outpa quad vssa sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xqna1   quad outna quad vssa sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xqna2   quad outna quad vssa sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xqpb1   quad outpb quad vssa sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xqpb2   quad outpb quad vssa sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xqnb1   quad outnb quad vssa sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xqnb2   quad outnb quad vssa sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 cwpa    outpa 0 10f
 cwna    outna 0 10f
 cwpb    outpb 0 10f

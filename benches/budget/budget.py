@@ -42,6 +42,14 @@ COUNTS = {
     "latch_in":        ("latch_in", 2, 1.0),
     "latch_regen":     ("latch_regen", 2, 1.0),
     "latch_load":      ("latch_load", 2, 1.0),
+    "bias_line_lvc":   ("bias_out", 2, 1.0),
+    "bias_line_pol":   ("bias_out", 2, 1.0),
+    "bias_line_tvc":   ("bias_out", 1, 1.0),
+    "bias_line_clk":   ("bias_out", 1, 1.0),
+    "bias_line_latch": ("bias_out", 1, 1.0),
+    "lvc_diode":       ("lvc_diode", 2, 1.0),
+    "pol_diode":       ("block_diode", 2, 1.0),
+    "clk_pair":        ("clk_pair", 2, 1.0),
 }
 
 

@@ -54,6 +54,14 @@ GROUPS = {
     "latch_in":        ("xcore.xlat.xmin1", "g", 1e-3),
     "latch_regen":     ("xcore.xlat.xmrg1", "g", 1e-3),
     "latch_load":      ("xcore.xlat.xrmp", "r", 0.005),
+    "bias_line_lvc":   ("xbias.xmo0", "g", 1e-3),
+    "bias_line_pol":   ("xbias.xmo2", "g", 1e-3),
+    "bias_line_tvc":   ("xbias.xmo4", "g", 1e-3),
+    "bias_line_clk":   ("xbias.xmo5", "g", 1e-3),
+    "bias_line_latch": ("xbias.xmo7", "g", 1e-3),
+    "lvc_diode":       ("xlvca.xmd", "g", 1e-3),
+    "pol_diode":       ("xcore.xpola.xmdio", "g", 1e-3),
+    "clk_pair":        ("xcore.xclk.xmb1", "g", 1e-3),
 }
 
 

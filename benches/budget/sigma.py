@@ -39,6 +39,10 @@ DEVICES = {
     "latch_in":          ("cml_latch", "xmin1", 40e-6),
     "latch_regen":       ("cml_latch", "xmrg1", 80e-6),
     "latch_load":        ("cml_latch", "xrmp", 80e-6),
+    "bias_out":          ("bias", "xmo0", 40e-6),
+    "lvc_diode":         ("lvc", "xmd", 40e-6),
+    "block_diode":       ("polarity", "xmdio", 40e-6),
+    "clk_pair":          ("clock_driver", "xmb1", 120e-6),
 }
 
 # working currents that follow the design, scaled from the tail sizes

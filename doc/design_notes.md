@@ -203,3 +203,39 @@ The converter's input capacitance at the crossing (AC at 1 GHz, `benches/budget/
 31.6 fF. The remaining budget is spread over many groups. The converter pairs (2.9 ps together) can only shrink with
 more input capacitance or a steeper input, and the latch input pair (2.0 ps) is outside these blocks. Reaching
 3.5 ps needs the converter to have gain, so that the stages after it are divided by more than 1.3 mV/ps.
+
+### 5.4 Measured against the budget
+
+The 30-sample run of `offset` at typical, in-phase, gave a sigma of 6.73 ps after the redesign (samples -12.3 to
++14.6 ps, mean +1.1 ps), against 11.6 ps before. The groups of the tables above give 5.31 ps. The bias lines and
+the block bias diodes, added to the budget after that run, give the next table (in-phase, typical, 2026-12-20). The
+eight bias outputs are 8/0.25 um PMOS devices with 4.2 mV of sigma, so each line's current is off by several
+percent, and the lines of lvc A and B set their delays.
+
+| Group | Devices | Device sigma | Sensitivity, in-phase | Share, in-phase (ps) |
+|---|---|---|---|---|
+| Bias output to lvc (ib0, ib1) | 2 | 4.209 mV | 0.260 ps/mV | 1.55 |
+| Bias output to polarity (ib2, ib3) | 2 | 4.209 mV | 0.113 ps/mV | 0.67 |
+| Bias output to tvc_amp, clock driver, latch | 3 | 4.209 mV | 0.004 to 0.061 ps/mV | 0.27 |
+| Polarity bias diodes | 2 | 3.742 mV | 0.145 ps/mV | 0.77 |
+| lvc bias diodes | 2 | 1.273 mV | 0.090 ps/mV | 0.16 |
+| Clock driver pair | 2 | 3.530 mV | 0.012 ps/mV | 0.06 |
+
+With them the budget comes to 5.63 ps in-phase, 16% under the 6.73 ps measured. The out-of-phase 30-sample run
+was not made after the redesign, and the added groups were run in-phase only.
+
+The systematic flip point on `offset` after the redesign is given in the next table (2026-12-20).
+
+| Mode | Typical | Slow | Fast |
+|---|---|---|---|
+| In-phase (ps) | -0.76 | +0.95 | +0.51 |
+| Out-of-phase (ps) | -0.76 | -0.32 | -2.08 |
+
+The detector draws 5.68 mA active at typical (`current`, against 5.01 mA before). The converter draws 0.83 mA with
+its bias line at 40 uA (`block_lvc`, every corner). At the slow corner with 40 uA on its bias line, its sinks keep
+0.26 V across their channel and its tails 0.31 V (`benches/budget/lvc_dc.sp`).
+
+`block_lvc` now loads each converter output with two quads of the new size. The converter output slope is 1.16,
+1.26 and 1.03 mV/ps (typical, slow, fast), the delay from multiplexer to converter output about 160 ps, and the front
+end rise against fall -1.77, -2.93 and -1.70 ps. Both quads of each input are biased on in that estimate, which
+overstates the load of the real polarity cell, where one of the two has its tail switched off.
