@@ -7,7 +7,7 @@ BLOCKS   := block_mux block_lvc block_polarity block_tvc_amp block_latch block_c
 CORNERS  := typical,slow,fast
 SKEWS    := -20,-5,5,20
 
-.PHONY: all setup stimulus demo test unit signoff blocks lanes accuracy clean
+.PHONY: all setup stimulus demo test unit signoff blocks lanes accuracy budget clean
 
 all: stimulus
 
@@ -56,3 +56,17 @@ lanes: setup stimulus
 
 clean:
 	rm -rf build
+
+# mismatch budget at typical, both modes: device sigmas from a seeded run of
+# each device alone, sensitivities from probe copies of the netlist (about an
+# hour on two processes, never part of CI)
+BUDGET := build/budget
+budget: setup stimulus
+	signoff sim signoff/measureskew.toml budget_offset --corner typical --at flip=0 -j 1 --out $(BUDGET)/base0 & pid=$$!; \
+	signoff sim signoff/measureskew.toml budget_offset --corner typical --at flip=1 -j 1 --out $(BUDGET)/base1 \
+	  && wait $$pid
+	python3 benches/budget/sigma.py $(BUDGET)/base0/spec/budget_offset/typical_flip_0.0/run.sp $(BUDGET)/sigma cells > $(BUDGET)/sigma.txt
+	python3 benches/budget/sensitivity.py $(BUDGET)/base0/spec/budget_offset/typical_flip_0.0 $(BUDGET)/mode0 auto 0 > $(BUDGET)/mode0.txt & pid=$$!; \
+	python3 benches/budget/sensitivity.py $(BUDGET)/base1/spec/budget_offset/typical_flip_1.0 $(BUDGET)/mode1 auto 1 > $(BUDGET)/mode1.txt \
+	  && wait $$pid
+	python3 benches/budget/budget.py $(BUDGET)/sigma.txt $(BUDGET)/mode0.txt $(BUDGET)/mode1.txt | tee $(BUDGET)/table.md
