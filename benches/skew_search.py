@@ -4,12 +4,12 @@
 # ----------------------------------------------------------------------------
 """Flip-point searches for the offset and ripple benches.
 
-Each transient holds a few strobes. A history strobe at a large skew of a known sign sets the latch's
-previous decision, and the test strobe after it is read twice: the master difference of the latch at its
-clock crossing, a continuous figure that carries the sign of the decision, and the settled slave output,
-which is the decision itself. A bracketing search (regula falsi, Illinois variant) on the continuous
-figure chooses the next skew, one search for each test strobe of the run, and the reported flip point is
-the zero of that figure inside a bracket whose two ends were decided lead and lag.
+Each search starts from the state that a warm-up transient writes, so that it reads the detector in periodic
+steady state. A search transient holds a history strobe at a large skew of known sign ahead of each test strobe,
+and reads two figures of each test strobe: the latch master difference once its clock has switched, which is
+continuous and carries the sign of the decision, and the settled slave output, which is the decision itself.
+A secant step finds a bracket and regula falsi (Illinois variant) closes it; the flip point is the zero of the
+first figure inside a bracket whose ends were decided lead and lag.
 
     python3 benches/skew_search.py offset     (the signoff command bench; reads SIGNOFF_* from the environment)
     python3 benches/skew_search.py ripple
@@ -538,7 +538,8 @@ def offset_bench(simulate, flip, sample, log=sys.stdout):
 RIPPLE_WARMUPS = (0.0, 45.0)           # the first test strobe's phase after each rippled warm-up
 RIPPLE_TESTS = 4                       # test strobes a transient, one after another, 90 degrees apart
 RIPPLE_PROBE_PS = 0.5                  # the tests sit this far past the quiet flip point, on its lag side
-RIPPLE_LINEAR_PS = 0.4                 # a larger estimated shift is searched in full
+RIPPLE_LINEAR_PS = 0.4                 # a larger estimated shift is searched in full, if it is
+RIPPLE_RANK = 0.7                      # also at least this share of the largest estimate
 
 
 def ripple_bench(simulate, flip, mvpp, mhz, log=sys.stdout):
@@ -548,7 +549,8 @@ def ripple_bench(simulate, flip, mvpp, mhz, log=sys.stdout):
     apart on a 100 MHz ripple, each RIPPLE_PROBE_PS past that flip point so that every decision, and the
     history of the next strobe, is lag. The move of the latch figure of each against the same strobe
     without ripple, over the quiet slope, is the shift at that phase. Two rippled warm-ups, 45 degrees
-    apart, give the eight phases. A phase whose estimated shift passes RIPPLE_LINEAR_PS is searched in full.
+    apart, give the eight phases. The phases whose estimated shift passes RIPPLE_LINEAR_PS and comes near the
+    largest are searched in full.
     """
     histories = [HISTORY_PS, HISTORY_PS]
     try:
@@ -566,12 +568,16 @@ def ripple_bench(simulate, flip, mvpp, mhz, log=sys.stdout):
             rippled = simulate(tests, search_ripple((mvpp, mhz, degrees), tests), True)
             runs += 2
             for index, ((figure, _), reference) in enumerate(zip(rippled, base)):
-                phase = (degrees + 90 * index) % 360
-                shifts[phase] = -(figure - reference) / slope
-                if abs(shifts[phase]) > RIPPLE_LINEAR_PS:
-                    shifts[phase], more = ripple_search(simulate, flip, mvpp, mhz, phase, flip_ps, slope)
-                    shifts[phase] -= flip_ps
-                    runs += more
+                shifts[(degrees + 90 * index) % 360] = -(figure - reference) / slope
+        # the linear estimate ranks the phases; those near the largest, past RIPPLE_LINEAR_PS, are searched
+        largest = max(abs(shift) for shift in shifts.values())
+        for phase, estimate in sorted(shifts.items()):
+            if abs(estimate) > max(RIPPLE_LINEAR_PS, RIPPLE_RANK * largest):
+                searched, more = ripple_search(simulate, flip, mvpp, mhz, phase, flip_ps, slope)
+                print(f"ripple phase {phase:5.1f} degrees: linear estimate {estimate:+.3f} ps, searched "
+                      f"{searched - flip_ps:+.3f} ps", file=log)
+                shifts[phase] = searched - flip_ps
+                runs += more
     except WindowEdge as edge:
         print(f"ripple: {edge}, so the flip point lies outside +-{WINDOW_PS:g} ps", file=log)
         return {"shift_ps": 10 * WINDOW_PS}

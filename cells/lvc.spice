@@ -24,8 +24,10 @@ xmpia fn    in    csa   csa  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as
 xmpra fp    vref  csa   csa  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmta  csa   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* feeds the common source from the input, 25 fF, set on the offset bench
-xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* Feeds the common source from the input, 16 fF. It sets the out-of-phase
+* balance: 25 fF gave -2.1, -4.1 and -1.3 ps (typical, slow, fast) in steady
+* state, 18 fF -0.4, -0.7 and -0.7 ps, and 14 fF +0.8, +1.4 and -0.2 ps.
+xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 
 * degenerated pair, split 149 uA tails, 1.4 kohm between the sources
 xmpib fn    in    sb1   sb1  sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
