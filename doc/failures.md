@@ -248,3 +248,10 @@ vdd/2 failed in gmin and source stepping, and ngspice went on from its transient
 corner, caught by the search's own log check). The pin stages and CMOS gates sit at their switching points there.
 Every simulation now runs with `rshunt=1e12`, with which the same operating point solves in dynamic gmin stepping,
 and the search warm-up starts with the pins at their low level and the latch outputs pointed at one decision.
+
+## 34 Converter balance set again in steady state
+
+With the converter resized for matching, its 25 fF capacitor from the input to the shared source had been set on
+the bench of entry 26's transient. In steady state the out-of-phase flip point was -2.09, -4.11 and -1.34 ps
+(typical, slow, fast; `offset`, 2026-12-20). The same runs with 18 fF gave -0.38, -0.74 and -0.65 ps, and with
+14 fF +0.82, +1.42 and -0.23 ps, so the capacitor is now 16 fF, between them.
