@@ -3,7 +3,7 @@ budget_offset: skew at which the decision flips, lane 7, for the mismatch budget
 * budget_offset.sp    bisection deck that the budget scripts cut down
 * ----------------------------------------------------------------------------
 
-.param skew_ps=0 flip=0
+.param skew_ps=0 flip=0 pin_rest=1
 
 .include harness.inc
 .include ../cells/skew_core.spice

@@ -3,7 +3,7 @@ current: vdda current, active and in power-down, pins toggling
 * current.sp    supply current with every pin toggling
 * ----------------------------------------------------------------------------
 
-.param skew_ps=0 flip=0 pd_level=1
+.param skew_ps=0 flip=0 pd_level=1 pin_rest=1
 
 .include harness.inc
 .include ../cells/skew_core.spice

@@ -3,7 +3,7 @@ duty: decisions with the uncompared DQ edge moved off 50 % duty cycle
 * duty.sp    decisions against DQ duty-cycle error
 * ----------------------------------------------------------------------------
 
-.param skew_ps=-5 flip=0 duty_ps=90
+.param skew_ps=-5 flip=0 duty_ps=90 pin_rest=1
 .param lead_expected={skew_ps < 0 ? 1 : 0}
 
 .include harness.inc

@@ -33,16 +33,18 @@ PERIOD = 2.5e-9
 RAMP = 375e-12                 # 0 to 100 %, so 300 ps from 10 to 90 %
 FIRST_RISE = 2.5e-9            # ramp start of the first rising DQS edge
 HISTORY_PS = 60.0              # history strobes sit this far past any flip point searched
-WARMUP_STROBES = 20            # strobes of the warm-up transient whose end state starts each search transient
-RIPPLE_WARMUP_STROBES = 10     # the same for the ripple bench, whose quiet and rippled searches warm up alike
+WARMUP_STROBES = 16            # strobes of the warm-up transient whose end state starts each search transient
+RIPPLE_WARMUP_STROBES = 6      # the same for the ripple bench, whose quiet and rippled searches warm up alike
 SNAPSHOT_LEAD = PERIOD / 4     # a transient from that state starts this long before its first rising ramp
-SAMPLE_WARMUP_STROBES = 10     # the same for a mismatch sample, at the typical corner alone
+SAMPLE_WARMUP_STROBES = 6      # the same for a mismatch sample, at the typical corner alone
 SETTLE_PAIRS = 6               # history and test pairs of the settling run
 WINDOW_PS = 50.0               # searched skews lie within this much of zero
 TOLERANCE_PS = 0.05            # bracket width at which a search ends
 SAMPLE_TRIALS = 4              # a mismatch sample tries this many skews a transient, one strobe after another
 SAMPLE_SPAN_PS = 12.0          # its first trials stand this far apart, centred on zero
-SAMPLE_TOLERANCE_PS = 1.1      # its search ends on a bracket this wide, and the zero is interpolated inside
+SAMPLE_TOLERANCE_PS = 2.1      # its search ends on a bracket this wide, and the zero is interpolated inside
+SAMPLE_STEP_PS = 2.0           # its second row of trials stands this far apart about the expected zero
+RIPPLE_TOLERANCE_PS = 0.2      # bracket width at which a search of the ripple bench ends
 MAX_RUNS = 12                  # transients for one search, the two window ends included
 READ_AFTER = 0.50e-9           # slave output read this long after the latch clock crosses
 STOP_AFTER = 1.00e-9           # transient ends this long after the last DQS edge read
@@ -400,7 +402,7 @@ class Search:
         (low, f_low, _), (high, f_high, _) = bracket
         root = low + (high - low) * max(f_low, 1e-6) / (max(f_low, 1e-6) - min(f_high, -1e-6))
         margin = 0.01 * (high - low)
-        return [min(max(root + index - centre, low + margin), high - margin) for index in range(count)]
+        return [min(max(root + (index - centre) * SAMPLE_STEP_PS, low + margin), high - margin) for index in range(count)]
 
     def measured_slope(self):
         """Figure per ps between the closest points either side whose figures agree with their decisions."""
@@ -464,7 +466,8 @@ def settling(simulate, flip, flip_ps, slope, aggressors=False):
     return -(last - first) / slope if slope < 0 else float("nan")
 
 
-def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, trials=0, warmup=WARMUP_STROBES):
+def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, trials=0, warmup=WARMUP_STROBES,
+           tolerance=TOLERANCE_PS):
     """Flip points of the test strobes of one pattern; histories holds the history skew before each test.
 
     seeds gives each search a (start, slope) from an earlier search. With trials, one search takes that
@@ -472,7 +475,8 @@ def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, 
     for each search, the searches themselves and the number of runs; raises WindowEdge if a search left its
     window.
     """
-    searches = [Search(start=start, slope=slope) for start, slope in (seeds or [(0.0, 0.0)] * len(histories))]
+    searches = [Search(start=start, slope=slope, tolerance=tolerance)
+                for start, slope in (seeds or [(0.0, 0.0)] * len(histories))]
     if trials:
         searches = [Search(tolerance=SAMPLE_TOLERANCE_PS)]
     warm_up(simulate, flip, histories, ripple, aggressors, warmup)
@@ -554,7 +558,8 @@ def ripple_bench(simulate, flip, mvpp, mhz, log=sys.stdout):
     """
     histories = [HISTORY_PS, HISTORY_PS]
     try:
-        quiet, searches, runs = search(simulate, flip, histories, warmup=RIPPLE_WARMUP_STROBES)
+        quiet, searches, runs = search(simulate, flip, histories, warmup=RIPPLE_WARMUP_STROBES,
+                                       tolerance=RIPPLE_TOLERANCE_PS)
         flip_ps, slope = quiet[0], searches[0].measured_slope()
         if slope >= 0:
             raise RunFailed("the quiet search gave no slope of the latch figure")
@@ -589,7 +594,7 @@ def ripple_bench(simulate, flip, mvpp, mhz, log=sys.stdout):
 def ripple_search(simulate, flip, mvpp, mhz, degrees, start, slope):
     """The flip point with ripple at one phase, by a full search from the quiet one."""
     flips, _, runs = search(simulate, flip, [HISTORY_PS], ripple=(mvpp, mhz, degrees), seeds=[(start, slope)],
-                            warmup=RIPPLE_WARMUP_STROBES)
+                            warmup=RIPPLE_WARMUP_STROBES, tolerance=RIPPLE_TOLERANCE_PS)
     return flips[0], runs
 
 

@@ -3,7 +3,7 @@ wakeup: power-down release to the first of only correct decisions
 * wakeup.sp    decisions from power-down release
 * ----------------------------------------------------------------------------
 
-.param skew_ps=5 flip=1
+.param skew_ps=5 flip=1 pin_rest=1
 .param lead_expected={skew_ps < 0 ? 1 : 0}
 
 .include harness.inc

@@ -31,12 +31,21 @@ is negative. A decision is made on each rising DQS edge and appears on `lead` af
 capture flip-flop in the benches takes `lead` on the next rising edge of `strobe`, one DQS period later.
 
 After `pd` falls the bias starts, the attenuators settle from the pin average to their mean, and `strobe` starts one
-to two DQS periods after release on a whole pulse. After a change of `sel`, the newly selected attenuator shares
-charge with the multiplexer nodes and recovers with a time constant near 10 ns, so the decisions of the first DQS
-periods after a lane change must be discarded. The function bench allows 9 periods (22.5 ns), which holds at the
-typical and fast corners, and at the slow corner one decision at 20 ps was still wrong there, so the PHY should
-discard the first vote after a lane change, as it does after any change of `sel`. A change of `flip` settles within
-one period.
+to two DQS periods after release on a whole pulse.
+
+When `sel` changes, the multiplexer opens every lane gate for about 2.5 ns, sets its nodes to the attenuator mean
+(0.175 vdda) and then closes the new lane. The decisions of the first 8 DQS periods (20 ns) after a change of `sel`
+must be discarded: from the eighth strobe on, the DQ path delay is within 1 ps of its settled value at every
+corner, in both modes (`lane_change`, 2026-12-20, schematic). A lane should not be selected again within about 30 ns
+of being left. A change of `flip` settles within one period. The function bench waits exactly those 8 periods
+after each lane change.
+
+The decision does not depend on the previous one: the flip point after a leading strobe and after a lagging strobe
+differ by 0.30 ps or less at every corner (`hysteresis_ps` of `offset`, section 4). The held decision survives a
+full-scale conversion pulse of either sign from the other pair of edges, so the DQ duty cycle may differ from that
+of DQS by up to 90 ps (3.6% at 400 MHz) at every corner in both modes, and by 200 ps at every corner but slow,
+out-of-phase (`duty`, 72 runs at the three corners, 2026-12-20, schematic). Beyond that the front end moves the
+compared edge by 1.2 to 2.2 ps for every 100 ps of duty-cycle difference.
 
 ## 4 Characteristics
 
@@ -85,20 +94,23 @@ in the clean-clone run of 2026-12-20, where the bias lines carry 48 uA.
 
 ## 6 Verification
 
-Each row of the specification is measured by a plain ngspice bench that drives the pins at 400 MHz with 300 ps
-edges through 50 ohm, loads `lead` and `strobe` with a sky130_fd_sc_hd flip-flop, and prints its figure. `signoff
-run` runs every bench at the three corners and the mismatch samples. The benches are listed below.
+Each row of the specification is measured by a bench that drives the pins at 400 MHz with 300 ps edges through
+50 ohm, loads `lead` and `strobe` with a sky130_fd_sc_hd flip-flop, and prints its figure. `signoff run` runs every
+bench at the three corners and the mismatch samples. Every deck bench is voided by `check_op.py` when its operating
+point failed. The benches are listed below.
 
 | Bench | Row | What it does |
 |---|---|---|
-| `function` | `function_typical`, `function` | every lane in both modes at +20 and -20 ps after power-down release, 64 decisions |
+| `function` | `function_typical`, `function` | lanes 0 and 7 in both modes at +20 and -20 ps after power-down release, waiting 8 periods after each lane change (`make lanes` runs every lane) |
 | `polarity` | `polarity` | four decisions at +5 or -5 ps in either mode |
-| `offset` | `offset`, `offset_sigma` | binary search of the flip point on lane 7 to 0.05 ps, one transient for each step |
-| `ripple` | `ripple` | the same search with 50 mV at 100 MHz on vdda at eight phases, against the search without ripple |
+| `offset` | `offset`, `offset_sigma` | flip point on lane 7 from steady state, after a lagging and after a leading strobe, to 0.05 ps; prints `hysteresis_ps` and `settle_ps` |
+| `ripple` | `ripple` | move of the flip point with 50 mV at 100 MHz on vdda over eight phases, against the same strobes without ripple |
 | `wakeup` | `wakeup` | time from `pd` falling to the first strobe after which every decision is right |
-| `startup` | `bias_startup` | supply current within 5% and vref within 1 mV, after release and after 10 us and 100 ns ramps |
+| `startup` | `bias_startup` | supply current within 5% and vref within 1 mV, after release and after 10 us and 100 ns ramps, once each case ends in the bands of a running bias |
 | `current` | `active_current`, `pd_current` | vdda current over 16 strobes, and in power-down with all nine pins toggling |
 | `noise` | `noise` (stretch) | `.noise` at the latch input with both paths at their crossing, over the conversion slope |
+| `core` | `core_polarity` | `skew_core` fed by both level converters and the bias, loaded by `cml2cmos`, at +5 and -5 ps in both modes |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. Every figure comes from the
-schematic netlists with junction areas and estimated wire loads; no block is drawn yet.
+The searches of `offset` and `ripple` are described in the design notes. The noise figure is an estimate, because
+ngspice has no periodic noise analysis. Every figure comes from the schematic netlists with junction areas and
+estimated wire loads; no block is drawn yet.

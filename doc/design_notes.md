@@ -77,27 +77,27 @@ falling edge on which the enable is loaded. The strobe still starts on a whole p
 
 ## 4 Run times
 
-The next table gives the wall time of each bench in the run of `.ci/run` on a clean clone on 2026-12-20, taken
-from its run folders, against the CPU budget of the plan at each corner. Each run used one thread, so wall time is
-close to CPU time, though eight runs shared the eight cores. The whole run took 65 minutes and 488 CPU minutes,
-over the 30 minutes aimed at. The longest single runs are the ripple searches (up to 26 minutes) and the function
-bench (20 minutes).
+The next table gives the wall time of each bench at each corner in two clean-clone runs of `.ci/run` on 2026-12-20,
+taken from their run folders. Each ngspice run used one thread, and eight runs shared the eight cores. The first
+run is that of the last landing (65 minutes, 488 CPU minutes), with one transient for each step of a binary search.
+The second is the first run of the integrated design of this revision, with the searches of section 8 (47 minutes,
+344 CPU minutes, commit `20d0adc`).
 
-| Bench | Runs at each corner | Seconds at each corner (typical, slow, fast) | Budget at each corner |
+| Bench | Runs at each corner | Seconds, last landing (typical, slow, fast) | Seconds, commit `20d0adc` (typical, slow, fast) |
 |---|---|---|---|
-| function | 1 | 1192, 1217, 1212 | 600 s |
-| polarity | 4 | 299, 240, 209 | 180 s |
-| offset | 2 | 462, 529, 353 | 120 s |
-| offset, 30 samples of each mode at typical | 60 | 12138 in all | 3600 s |
-| ripple | 2 | 2793, 2891, 2247 | 750 s |
-| wakeup | 2 | 858, 785, 805 | 450 s |
-| startup | 1 | 166, 174, 172 | 100 s |
-| current | 1 at its corner | 249 (typical), 240 (fast) | 100 s |
-| noise | 1 | 20, 21, 19 | 100 s |
+| function | 1 | 1192, 1217, 1212 | 385, 367, 408 (lanes 0 and 7) |
+| polarity | 4 | 299, 240, 209 | 175, 321, 182 |
+| offset | 2 | 462, 529, 353 | 681, 699, 847 |
+| offset, 30 samples of each mode at typical | 60 | 12138 in all | 9115 in all |
+| ripple | 2 | 2793, 2891, 2247 | 1154, 1626, 1226 |
+| wakeup | 2 | 858, 785, 805 | 741, 684, 699 |
+| startup | 1 | 166, 174, 172 | 196, 213, 198 |
+| current | 1 at its corner | 249 (typical), 240 (fast) | 126 (typical), 111 (fast) |
+| noise | 1 | 20, 21, 19 | 21, 35, 22 |
 
-The detector came to about 2.5 s per ns of transient against the 1.5 s assumed. It holds 490 MOS devices where
-350 were planned, 188 of them in the two multiplexers with their decoders. The planted fault re-ran
-the `polarity` row at three corners in 82 s of wall time.
+That run was over the 45 minutes allowed, so the warm-ups were shortened (16 strobes for `offset`, 6 for a mismatch
+sample and for `ripple`), a mismatch sample now ends on a bracket of 2.1 ps, and the ripple searches close to
+0.2 ps. The total of the final run is given in section 1 of the README.
 
 ## 5 Decision latch
 
@@ -373,3 +373,38 @@ its bias line at 40 uA (`block_lvc`, every corner). At the slow corner with 40 u
 1.26 and 1.03 mV/ps (typical, slow, fast), the delay from multiplexer to converter output about 160 ps, and the front
 end rise against fall -1.77, -2.93 and -1.70 ps. Both quads of each input are biased on in that estimate, which
 overstates the load of the real polarity cell, where one of the two has its tail switched off.
+## 8 Flip-point searches
+
+The `offset` and `ripple` benches are command benches (`benches/skew_search.py`) that run their own ngspice
+transients on the netlist that signoff hands them. Each search transient starts from the state that a warm-up
+transient writes with `wrnodev`: 16 strobes for `offset`, 6 for a mismatch sample and for `ripple`, whose quiet and
+rippled searches warm up alike. The warm-up starts from an operating point with every pin at its low level and the
+latch outputs pointed at one decision, because an operating point with the pins at vdd/2 failed in gmin and
+source stepping on some converter sizes. A search transient then holds a history strobe at +60 or -60 ps ahead of
+each test strobe, and reads two figures of each test strobe: the latch master difference once the latch clock has
+reached 95% of its high level, which is continuous and carries the sign of the decision, and the slave output
+0.5 ns after the clock crossing, which is the decision. A secant step finds a bracket and regula falsi (Illinois
+variant) closes it to 0.05 ps. Where the figure disagrees with the decision (within about 0.05 ps of the flip point
+at the slow corner, where the regeneration is slow), the search steps across that strip and then halves the
+bracket. A mismatch sample tries four skews a transient and ends on a bracket of 2.1 ps, inside which the figure is
+interpolated.
+
+The warm-up matters out-of-phase. The attenuator answers a downward first step from the operating point with a tail
+of about 4 mV that decays over about 10 ns, and an upward step hardly at all (a front-end transient of attenuators,
+multiplexers and converters at the slow corner). In-phase both pins step down and the tails cancel; out-of-phase
+they do not, so a strobe read 5 ns after the operating point sees the DQS crossing late by up to 2.7 ps. After the
+warm-up, `offset` prints `settle_ps`, the move of the flip point over the next 25 ns, which was -0.01 to -0.09 ps in
+every run reported here.
+
+The ripple bench finds the quiet flip point to 0.2 ps, then runs four test strobes one after another, 90 degrees
+apart on the 100 MHz ripple and 0.5 ps past the quiet flip point so that every decision is lag, after a rippled
+warm-up at 0 and at 45 degrees. The move of the latch figure of each strobe against the same strobe without
+ripple, over the quiet slope, estimates the shift at that phase. The phases whose estimate passes 0.4 ps and comes
+within 70% of the largest are searched in full. At the slow corner, out-of-phase, the estimate at 45 degrees was
+-1.03 ps and the full search gave -0.57 ps, so the estimate ranks the phases and the row's figure comes from a
+search wherever it matters.
+
+The step cap of the search transients is 25 ps. One search transient at typical, re-run by hand with caps of 2, 10,
+25 and 50 ps, moved the figure by less than 0.01 ps of skew (the circuits of the last landing, 2026-12-20). The check
+that the issue of this work asks for, each search with a 2 ps cap and reltol 1e-5 (`make accuracy`), was not run
+in this session.

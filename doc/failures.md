@@ -247,7 +247,10 @@ With the converter's degeneration resistor 50% longer, the operating point of th
 vdd/2 failed in gmin and source stepping, and ngspice went on from its transient fallback (`offset` at the slow
 corner, caught by the search's own log check). The pin stages and CMOS gates sit at their switching points there.
 Every simulation now runs with `rshunt=1e12`, with which the same operating point solves in dynamic gmin stepping,
-and the search warm-up starts with the pins at their low level and the latch outputs pointed at one decision.
+and the search warm-up starts with the pins at their low level and the latch outputs pointed at one decision. The
+first clean-clone run of the integrated design still voided two `polarity` runs at the slow corner, out-of-phase,
+where source stepping failed too (`check_op.py`). `polarity` now starts with every pin at its low level and the latch
+pointed at one decision, and reads its four strobes from 27.5 ns on, after the attenuator tail of entry 26.
 
 ## 34 Converter balance set again in steady state
 
