@@ -69,7 +69,9 @@ make test
 ```
 
 Both commands install what they need (pytest from PyPI) and stop with an error where a tool of the machine image is
-missing. `make blocks` runs the block benches at the three corners for the design notes.
+missing. Four longer runs are make targets for the design notes and never run in CI: `make blocks` (the block
+benches at the three corners), `make lanes` (the function bench on every lane), `make budget` (the mismatch budget,
+about an hour) and `make accuracy` (the offset search with a 2 ps step cap and reltol 1e-5).
 
 ## 3 Files
 
@@ -78,7 +80,7 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a file: the leaf blocks, `skew_core` and the top level `measureskew` |
-| `benches/` | ngspice decks: the whole-detector benches that the specification's rows name, and `block_*` design benches |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `benches/` | ngspice decks of the whole-detector benches that the specification's rows name, the flip-point searches (`skew_search.py`), the operating-point check (`check_op.py`), the core bench, `block_*` design benches and the mismatch budget scripts (`budget/`) |
+| `signoff/` | The sign-off configurations of the detector and of the core, the locked limits and the list of open items |
 | `tests/` | Known-answer tests of the bench measurements, their stand-in circuits and the planted fault |
 | `doc/` | Datasheet, design notes, design review table and design failures |
