@@ -79,16 +79,14 @@ def device_lines(name, spec):
     out = []
     for k in range(COPIES):
         node = "%s_%d" % (name, k)
-        if kind == "n":
+        if kind in ("n", "p"):
             area = w / nf * 0.29
             geometry = "w=%g l=%g nf=%d ad=%g as=%g pd=%g ps=%g" % (
                 w, l, nf, area, area, 2 * w + 0.58, 2 * w + 0.58)
+        if kind == "n":
             out.append("x%s %s %s 0 0 sky130_fd_pr__nfet_01v8 %s" % (node, node, node, geometry))
             out.append("i%s vsup %s %g" % (node, node, current))
         elif kind == "p":
-            area = w / nf * 0.29
-            geometry = "w=%g l=%g nf=%d ad=%g as=%g pd=%g ps=%g" % (
-                w, l, nf, area, area, 2 * w + 0.58, 2 * w + 0.58)
             out.append("x%s %s %s vsup vsup sky130_fd_pr__pfet_01v8 %s" % (node, node, node, geometry))
             out.append("i%s %s 0 %g" % (node, node, current))
         else:

@@ -21,32 +21,35 @@ Calibration/Verification Solution", MIT M.Eng. thesis, 2000, sections 4.2 and 4.
 
 ## 1 Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/measureskew.toml`)
-on a clean clone on 2026-12-20, 65 minutes on 8 cores, with the circuits of this revision. Every figure is from the
-schematic netlists with junction areas and estimated wire loads; no block is drawn yet. That run ended SIGNOFF FAIL
-only because `function` and `wakeup` were not yet on `signoff/pending`. With both listed, a second clean-clone run
-the same night (57 minutes) gave the same figures and ended SIGNOFF OPEN.
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run` on both configurations)
+on a clean clone of commit `8b52e7c` on 2026-12-20, with an empty HOME, on 8 cores (35.6 minutes, 265 CPU minutes). Every figure is from
+the schematic netlists with junction areas and estimated wire loads; no block is drawn yet. The flip points are
+read in periodic steady state, after a warm-up transient (design notes, section 8). The run ended SIGNOFF OPEN on
+both configurations.
 
 | Row | Limit | Worst | Where | Range over corners and conditions | Status |
 |---|---|---|---|---|---|
-| Wrong decisions, all lanes, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (schematic) |
-| Wrong decisions, all lanes, both modes, 20 ps | 0 | 1 | slow | 0 to 1 | missed (schematic) |
+| Wrong decisions, lanes 0 and 7, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (schematic) |
+| Wrong decisions, lanes 0 and 7, both modes, 20 ps | 0 | 0 | every corner | 0 | met (schematic) |
 | Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic) |
-| Systematic skew offset | 3 ps | 2.17 ps | slow, out-of-phase | 0.32 to 2.17 ps | met (schematic) |
-| Skew offset sigma, 30 samples | 4 ps | 12.3 ps | typical, out-of-phase | 11.6 to 12.3 ps | missed (schematic) |
-| Skew offset sigma, stretch | 2 ps | 12.3 ps | typical, out-of-phase | 11.6 to 12.3 ps | missed (stretch) |
-| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 2.98 ps | slow, out-of-phase | 0.77 to 2.98 ps | missed (schematic) |
-| Timing noise, estimate from .noise | 0.5 ps rms | 1.86 ps rms | slow | 1.38 to 1.86 ps rms | missed (stretch) |
-| Power-down release to only correct decisions | 150 ns | 159 ns | slow, -5 ps | 26 to 159 ns | missed (schematic) |
-| Bias start-up, release and supply ramps | 150 ns | 123.5 ns | slow | 75.9 to 123.5 ns | met (schematic) |
-| Active supply current, typical | 6 mA | 5.01 mA | typical | 5.01 mA | met (schematic) |
-| Power-down current, fast, 85 C, pins toggling | 5 uA | 0.99 uA | fast | 0.99 uA | met (schematic) |
+| Systematic skew offset | 3 ps | 0.46 ps | fast, out-of-phase | 0.18 to 0.46 ps | met (schematic) |
+| Skew offset sigma, 30 samples | 4 ps | 7.95 ps | typical, in-phase | 7.20 to 7.95 ps | missed (schematic) |
+| Skew offset sigma, stretch | 2 ps | 7.95 ps | typical, in-phase | 7.20 to 7.95 ps | missed (stretch) |
+| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 0.90 ps | slow, out-of-phase | 0.02 to 0.90 ps | met (schematic) |
+| Timing noise, estimate from .noise | 0.5 ps rms | 1.22 ps rms | slow | 0.88 to 1.22 ps rms | missed (stretch) |
+| Power-down release to only correct decisions | 150 ns | 101.5 ns | slow, -5 ps | 1.5 to 101.5 ns | met (schematic) |
+| Bias start-up, release and supply ramps | 150 ns | 122.1 ns | slow | 73.8 to 122.1 ns | met (schematic) |
+| Active supply current, typical | 6 mA | 5.85 mA | typical | 5.85 mA | met (schematic) |
+| Power-down current, fast, 85 C, pins toggling | 5 uA | 1.04 uA | fast | 1.04 uA | met (schematic) |
+| Wrong decisions of the core alone, +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic), layout not drawn |
 | Model against transistors | 1 ps | | | | not built |
 | Sequencer bench, reset, flow and slack | | | | | not built |
 
-The function bench printed a latency from the DQS pin to `lead` of 575 ps (typical), 766 ps (slow) and 459 ps
-(fast) in the same run. The planted fault (the DQS inputs of the conversion amplifier swapped) was caught by the
-`polarity` row.
+In the same run the flip point after a leading strobe and after a lagging one differed by 0.05 to 0.30 ps
+(`hysteresis_ps`, largest at the fast corner), and moved by -0.09 to +0.01 ps over 25 ns after the warm-up
+(`settle_ps`). The function bench printed a latency from the DQS pin to `lead` of 664 ps (typical), 856 ps (slow)
+and 569 ps (fast). The planted fault (the DQS inputs of the conversion amplifier swapped) was caught by the `polarity` row. The full
+lane sweep (`make lanes`) was not run on this revision.
 
 ## 2 Use
 

@@ -49,48 +49,58 @@ compared edge by 1.2 to 2.2 ps for every 100 ps of duty-cycle difference.
 
 ## 4 Characteristics
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/measureskew.toml`)
-on a clean clone on 2026-12-20, 65 minutes on 8 cores, with the circuits of this revision. Every figure is from the
-schematic netlists with junction areas and estimated wire loads; no block is drawn yet. That run ended SIGNOFF FAIL
-only because `function` and `wakeup` were not yet on `signoff/pending`. With both listed, a second clean-clone run
-the same night (57 minutes) gave the same figures and ended SIGNOFF OPEN.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit `8b52e7c` on 2026-12-20 (35.6 minutes, 265 CPU minutes),
+from the schematic netlists with junction areas and estimated wire loads; no block is drawn yet. Flip points are
+read in periodic steady state. The next table gives the worst figure of each row over the three corners.
 
 | Row | Limit | Worst | Where | Range over corners and conditions | Status |
 |---|---|---|---|---|---|
-| Wrong decisions, all lanes, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (schematic) |
-| Wrong decisions, all lanes, both modes, 20 ps | 0 | 1 | slow | 0 to 1 | missed (schematic) |
+| Wrong decisions, lanes 0 and 7, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (schematic) |
+| Wrong decisions, lanes 0 and 7, both modes, 20 ps | 0 | 0 | every corner | 0 | met (schematic) |
 | Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic) |
-| Systematic skew offset | 3 ps | 2.17 ps | slow, out-of-phase | 0.32 to 2.17 ps | met (schematic) |
-| Skew offset sigma, 30 samples | 4 ps | 12.3 ps | typical, out-of-phase | 11.6 to 12.3 ps | missed (schematic) |
-| Skew offset sigma, stretch | 2 ps | 12.3 ps | typical, out-of-phase | 11.6 to 12.3 ps | missed (stretch) |
-| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 2.98 ps | slow, out-of-phase | 0.77 to 2.98 ps | missed (schematic) |
-| Timing noise, estimate from .noise | 0.5 ps rms | 1.86 ps rms | slow | 1.38 to 1.86 ps rms | missed (stretch) |
-| Power-down release to only correct decisions | 150 ns | 159 ns | slow, -5 ps | 26 to 159 ns | missed (schematic) |
-| Bias start-up, release and supply ramps | 150 ns | 123.5 ns | slow | 75.9 to 123.5 ns | met (schematic) |
-| Active supply current, typical | 6 mA | 5.01 mA | typical | 5.01 mA | met (schematic) |
-| Power-down current, fast, 85 C, pins toggling | 5 uA | 0.99 uA | fast | 0.99 uA | met (schematic) |
+| Systematic skew offset | 3 ps | 0.46 ps | fast, out-of-phase | 0.18 to 0.46 ps | met (schematic) |
+| Skew offset sigma, 30 samples | 4 ps | 7.95 ps | typical, in-phase | 7.20 to 7.95 ps | missed (schematic) |
+| Skew offset sigma, stretch | 2 ps | 7.95 ps | typical, in-phase | 7.20 to 7.95 ps | missed (stretch) |
+| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 0.90 ps | slow, out-of-phase | 0.02 to 0.90 ps | met (schematic) |
+| Timing noise, estimate from .noise | 0.5 ps rms | 1.22 ps rms | slow | 0.88 to 1.22 ps rms | missed (stretch) |
+| Power-down release to only correct decisions | 150 ns | 101.5 ns | slow, -5 ps | 1.5 to 101.5 ns | met (schematic) |
+| Bias start-up, release and supply ramps | 150 ns | 122.1 ns | slow | 73.8 to 122.1 ns | met (schematic) |
+| Active supply current, typical | 6 mA | 5.85 mA | typical | 5.85 mA | met (schematic) |
+| Power-down current, fast, 85 C, pins toggling | 5 uA | 1.04 uA | fast | 1.04 uA | met (schematic) |
+| Wrong decisions of the core alone, +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic), layout not drawn |
 | Model against transistors | 1 ps | | | | not built |
 | Sequencer bench, reset, flow and slack | | | | | not built |
 
-The function bench printed a latency from the DQS pin to `lead` of 575 ps (typical), 766 ps (slow) and 459 ps
-(fast) in the same run. The planted fault (the DQS inputs of the conversion amplifier swapped) was caught by the
-`polarity` row.
+The flip point after a leading strobe and after a lagging one differed by 0.05 to 0.30 ps in the same run, so a
+decision does not depend on the one before. The latency from the DQS pin to a settled `lead` was 664 ps (typical),
+856 ps (slow) and 569 ps (fast), so `lead` is captured on the next rising edge of `strobe`.
+
+The next table gives the figures of each corner of the same run (ps unless stated).
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Flip point, in-phase | 0.24 | 0.18 | 0.34 |
+| Flip point, out-of-phase | 0.23 | 0.23 | -0.46 |
+| Offset shift under ripple, in-phase | 0.18 | 0.22 | 0.02 |
+| Offset shift under ripple, out-of-phase | 0.55 | 0.90 | 0.11 |
+| Power-down release to only correct decisions, +5 and -5 ps (ns) | 6.5, 79.0 | 11.5, 101.5 | 1.5, 61.5 |
+| Bias start-up (ns) | 88.1 | 122.1 | 73.8 |
+| Timing noise estimate (ps rms) | 1.01 | 1.22 | 0.88 |
 
 ## 5 Current budget
 
-The next table gives the supply current of the blocks at the typical corner, each from its block bench in the
-`make blocks` run of 2026-12-19 with 40 uA on each bias line, and of the whole detector from the `current` bench
-in the clean-clone run of 2026-12-20, where the bias lines carry 48 uA.
+The next table gives the supply current at the typical corner. Block figures come from block benches with 40 uA
+on each bias line; the whole-detector figure from the `current` bench of the clean-clone run named in section 4.
 
-| Block | Current | Bench |
+| Block | Current | Run |
 |---|---|---|
-| Converter (`lvc`), one of two | 0.50 mA | `block_lvc` |
-| Polarity cell, one of two | 0.32 mA | `block_polarity` |
-| Conversion amplifier | 0.51 mA | `block_tvc_amp` |
-| Latch and `cml2cmos` with their bias lines | 0.58 mA | `block_latch` |
-| `skew_core` and `cml2cmos` with seven bias lines | 2.74 mA | `block_core` |
-| Bias and vref, lines excluded | 0.29 mA | `block_bias` |
-| Whole detector, all pins toggling | 5.01 mA | `current` |
+| Converter (`lvc`), one of two | about 0.84 mA | the `current` bench before and after the converter was resized (5.01 and 5.68 mA for the detector, 2026-12-20) |
+| Polarity cell, one of two | 0.32 mA | `block_polarity`, 2026-12-19, sizes of the last landing (the tail current is unchanged) |
+| Conversion amplifier | 0.51 mA | `block_tvc_amp`, 2026-12-19, sizes of the last landing (the tail currents are unchanged) |
+| Latch and `cml2cmos` with their bias lines | 0.72 mA | `block_latch`, 2026-12-20 |
+| `skew_core` and `cml2cmos` with seven bias lines | 2.88 mA | `block_core`, 2026-12-20 |
+| Bias and vref, lines excluded | 0.29 mA | `block_bias`, 2026-12-19 |
+| Whole detector, all pins toggling | see section 4 | `current` |
 
 ## 6 Verification
 

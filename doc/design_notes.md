@@ -1,10 +1,11 @@
 # measureskew design notes
 
-These notes record what the block benches print at the three corners, for the designer. They gate nothing. Every
-figure below comes from `make blocks` (`signoff sim` on each `block_*` bench at typical, slow and fast) run on
-2026-12-19 on the schematic netlists now in `cells/`, except the converter figures, which come from a re-run of
-`block_lvc` at the three corners the same day after its current probes were renamed. Block benches drive their
-blocks from ideal sources where the neighbouring block is not present (40 uA on each `ib`, an ideal vref).
+These notes record what the block benches print at the three corners, for the designer. They gate nothing. The
+tables of sections 1 to 3 come from `make blocks` (`signoff sim` on each `block_*` bench at typical, slow and fast)
+run on 2026-12-19 on the circuits of the last landing, and have not been run again on the circuits now in `cells/`.
+The latch, the multiplexer, the converter, the polarity cell and the amplifier have changed since, and sections 5
+to 7 give the figures of the changed blocks, each with its bench and date. Block benches drive their blocks from
+ideal sources where the neighbouring block is not present (40 uA on each `ib`, an ideal vref).
 
 ## 1 Front end
 
@@ -77,27 +78,30 @@ falling edge on which the enable is loaded. The strobe still starts on a whole p
 
 ## 4 Run times
 
-The next table gives the wall time of each bench at each corner in two clean-clone runs of `.ci/run` on 2026-12-20,
-taken from their run folders. Each ngspice run used one thread, and eight runs shared the eight cores. The first
-run is that of the last landing (65 minutes, 488 CPU minutes), with one transient for each step of a binary search.
-The second is the first run of the integrated design of this revision, with the searches of section 8 (47 minutes,
-344 CPU minutes, commit `20d0adc`).
+The next table gives the wall time of each bench at each corner in three clean-clone runs of `.ci/run` on
+2026-12-20, taken from their run folders. Each ngspice run used one thread, and eight runs shared the eight cores.
+The first run is that of the last landing (65 minutes, 488 CPU minutes), with one transient for each step of a
+binary search. The second is the first run of the integrated design, with the searches of section 8 (47 minutes,
+344 CPU minutes, commit `20d0adc`). That was over the 45 minutes allowed, so the warm-ups were shortened (16 strobes
+for `offset`, 6 for a mismatch sample and for `ripple`), a mismatch sample now ends on a bracket of 2.1 ps, and the
+ripple searches close to 0.2 ps. `polarity` then moved to a longer transient that starts from the pins' low level
+(design failures, entry 33). The third run, of commit `8b52e7c`, took 35.6 minutes and 265 CPU minutes.
 
-| Bench | Runs at each corner | Seconds, last landing (typical, slow, fast) | Seconds, commit `20d0adc` (typical, slow, fast) |
-|---|---|---|---|
-| function | 1 | 1192, 1217, 1212 | 385, 367, 408 (lanes 0 and 7) |
-| polarity | 4 | 299, 240, 209 | 175, 321, 182 |
-| offset | 2 | 462, 529, 353 | 681, 699, 847 |
-| offset, 30 samples of each mode at typical | 60 | 12138 in all | 9115 in all |
-| ripple | 2 | 2793, 2891, 2247 | 1154, 1626, 1226 |
-| wakeup | 2 | 858, 785, 805 | 741, 684, 699 |
-| startup | 1 | 166, 174, 172 | 196, 213, 198 |
-| current | 1 at its corner | 249 (typical), 240 (fast) | 126 (typical), 111 (fast) |
-| noise | 1 | 20, 21, 19 | 21, 35, 22 |
+| Bench | Runs at each corner | Seconds, last landing (typical, slow, fast) | Seconds, `20d0adc` | Seconds, `8b52e7c` |
+|---|---|---|---|---|
+| function | 1 | 1192, 1217, 1212 | 385, 367, 408 (lanes 0 and 7) | 323, 319, 341 |
+| polarity | 4 | 299, 240, 209 | 175, 321, 182 | 314, 370, 287 |
+| offset | 2 | 462, 529, 353 | 681, 699, 847 | 600, 669, 789 |
+| offset, 30 samples of each mode at typical | 60 | 12138 in all | 9115 in all | 5827 in all |
+| ripple | 2 | 2793, 2891, 2247 | 1154, 1626, 1226 | 924, 994, 762 |
+| wakeup | 2 | 858, 785, 805 | 741, 684, 699 | 544, 594, 631 |
+| startup | 1 | 166, 174, 172 | 196, 213, 198 | 198, 203, 166 |
+| current | 1 at its corner | 249 (typical), 240 (fast) | 126, 111 | 110, 103 |
+| noise | 1 | 20, 21, 19 | 21, 35, 22 | 26, 33, 26 |
 
-That run was over the 45 minutes allowed, so the warm-ups were shortened (16 strobes for `offset`, 6 for a mismatch
-sample and for `ripple`), a mismatch sample now ends on a bracket of 2.1 ps, and the ripple searches close to
-0.2 ps. The total of the final run is given in section 1 of the README.
+The planted fault re-ran `polarity` at the three corners in 156 s of wall time in the third run. CI is still over
+the 30 minutes aimed at; the mismatch samples are the largest share (97 CPU minutes), and each of them is bound by
+its warm-up, which the attenuator's 10 ns tail sets.
 
 ## 5 Decision latch
 
@@ -144,21 +148,13 @@ copy of `block_latch` with mismatch switched on and only the rising ramp (24 see
 both latches) gives an input-referred offset sigma of 8.6 mV against 9.1 mV before. The input pair is unchanged and
 the wider regeneration pair contributes less.
 
-With this latch the whole detector draws 5.18 mA active and 0.77 uA in power-down (`current`, typical), its
-systematic offset is 0.02 ps in phase and -0.22 ps out of phase (`offset`, typical), and `polarity` makes no wrong
-decision at +5 and -5 ps in either mode at the three corners.
-
-The `memory` bench searches the whole detector's flip point in phase, to 0.03 ps, on a strobe that follows a +20 ps
-strobe and on one that follows a -20 ps strobe. The next table lists what it prints.
-
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| Flip point after a lagging strobe (ps) | 0.05 | 0.02 | 0.02 |
-| Flip point after a leading strobe (ps) | -0.02 | 0.02 | -0.14 |
-| Hysteresis (ps) | -0.06 | 0.00 | -0.16 |
-
-The small negative figures do not come from the latch. The earlier edges of the lane move the compared edge at the
-converter outputs the other way, as the duty-cycle figures below show, and most at the fast corner.
+With this latch and the circuits of the last landing the whole detector drew 5.18 mA active and 0.77 uA in
+power-down (`current`, typical), and `polarity` made no wrong decision at +5 and -5 ps in either mode at the three
+corners. The band of the flip point between a leading and a lagging previous strobe is printed by `offset` as
+`hysteresis_ps` at every corner; in the first clean-clone run of the integrated design it was -0.05 to -0.29 ps,
+largest at the fast corner (commit `20d0adc`). The remaining band does not come from the latch. The earlier edges
+of the lane move the compared edge at the converter outputs the other way, as the duty-cycle figures below show,
+and most at the fast corner.
 
 The `duty` bench runs the whole detector on lane 7 and moves the DQ edge that is not compared (falling in phase,
 rising out of phase) by `duty_ps` from its place at 50 % duty cycle, positive meaning earlier. It counts wrong
