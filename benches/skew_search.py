@@ -23,6 +23,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import check_op
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # ----------------------------------------------------------------------------
@@ -222,7 +224,6 @@ class RunFailed(Exception):
     pass
 
 
-OP_FAILED = re.compile(r"source stepping failed|Transient op started|Transient op failed")
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector")
 
 
@@ -239,8 +240,8 @@ def parse(text, names):
 
 def check_log(text):
     """A run whose operating point failed starts its transient from an unsolved state, so it fails."""
-    if OP_FAILED.search(text):
-        raise RunFailed("the operating point failed (gmin and source stepping), so the run's decisions are numerical noise")
+    if line := check_op.failure(text):
+        raise RunFailed(f"the operating point failed ({line}), so the run's decisions are numerical noise")
     if match := ERROR.search(text):
         raise RunFailed(f"ngspice: {match.group(0).strip()}")
 
