@@ -61,8 +61,5 @@ xnu2     qn     mn     qn     vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0
 * clkp gate load, evens out the unequal slave clock pair
 xckl     vssa   clkp   vssa   vssa  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* wire estimates
-cw_mp    mp     vssa   5f
-cw_mn    mn     vssa   5f
 
 .ends cml_latch

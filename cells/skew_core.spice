@@ -26,16 +26,5 @@ xtwlm2  vssa tclkp vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as
 xtwls1  vssa tclkp vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xtwls2  vssa tclkn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* wire estimates
-cw_pap  pap  vssa 10f
-cw_pan  pan  vssa 10f
-cw_pbp  pbp  vssa 10f
-cw_pbn  pbn  vssa 10f
-cw_dp   dp   vssa 8f
-cw_dn   dn   vssa 8f
-cw_clkp clkp vssa 10f
-cw_clkn clkn vssa 10f
-cw_tclkp tclkp vssa 10f
-cw_tclkn tclkn vssa 10f
 
 .ends skew_core

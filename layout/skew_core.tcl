@@ -33,9 +33,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Pads no wider than a stub in metal1 and no taller than a track in metal2,
+# so that neighbouring pads of one net leave no notch.
 proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -204,7 +206,11 @@ proc draw_ring {x1 y1 x2 y2 kind} {
         rect $tap $a $b $c $d
         rect locali [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
     }
-    foreach side $sides {
+    foreach side [lrange $sides 0 1] {
+        lassign $side a b c d
+        rect $contact [expr {$a + $inset + 0.1}] [expr {$b + $inset}] [expr {$c - $inset - 0.1}] [expr {$d - $inset}]
+    }
+    foreach side [lrange $sides 2 3] {
         lassign $side a b c d
         rect $contact [expr {$a + $inset}] [expr {$b + $inset + 0.1}] [expr {$c - $inset}] [expr {$d - $inset - 0.1}]
     }
