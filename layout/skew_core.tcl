@@ -21,9 +21,6 @@ set part_gap     0.7
 set trunk_pitch  0.9
 set trunk_width  0.4
 
-# nets whose trunks run on the right-hand side, the B path and its clock
-set right_nets {bp bn ib3 ib5 pbp pbn clkp clkn c_top c_ta c_tb}
-
 # ----------------------------------------------------------------------------
 # Primitives
 # ----------------------------------------------------------------------------
@@ -273,14 +270,14 @@ set polb [polarity_rows b_ bp bn vssa pbp pbn ib3]
 
 set tvc [amplifier_rows t_ pap pan pbp pbn dp dn ib4 0.3]
 set rd  [res 1.41 15.77 vssa vssa]
-set rp  [res 1.41 15.77 vdda dp]
-set rn  [res 1.41 15.77 vdda dn]
+set rp  [res 1.41 15.77 dp vdda]
+set rn  [res 1.41 15.77 dn vdda]
 dict set tvc loads [list $rd $rp $rn $rn $rp $rd]
 
 proc clock_rows {p bp bn clkp clkn ib} {
     set rows [amplifier_rows $p ${p}top ${p}top $bp $bn $clkn $clkp $ib 0.15]
     set rd [res 1.41 3 vssa vssa]
-    dict set rows loads [list $rd [res 1.41 3 ${p}top $clkn] [res 1.41 3 ${p}top $clkp] $rd \
+    dict set rows loads [list $rd [res 1.41 3 $clkn ${p}top] [res 1.41 3 $clkp ${p}top] $rd \
                               [res 2.85 7.2 vdda ${p}top]]
     return $rows
 }
@@ -334,33 +331,50 @@ lappend rows [list n [concat [dict get $pola bias] [dict get $twin bias] [dict g
 lappend rows [list n [mirrored [dict get $pola tail] {} [dict get $polb tail]]]
 lappend rows [list n [mirrored [dict get $pola quad] {} [dict get $polb quad]]]
 lappend rows [list n [mirrored [dict get $pola loads] {} [dict get $polb loads]]]
-lappend rows [list n [mirrored [dict get $twin pairs] [dict get $tvc pairs] [dict get $clk pairs]]]
-lappend rows [list n [mirrored [dict get $twin tails] [dict get $tvc tails] [dict get $clk tails]]]
-lappend rows [list n [mirrored [dict get $twin loads] [dict get $tvc loads] [dict get $clk loads]]]
 set twin_load [list $twlm1 $twlm2 $twlm2 $twlm1 $twls1 $twls2 $twls2 $twls1 $twlm1 $twlm2 $twlm2 $twlm1]
 set clock_load [list $ck1 $ck2 $ck2 $ck1 $ckl $ckl $ck1 $ck2 $ck2 $ck1]
+set half_rg    [list $rg1 $rg2 $rg2 $rg1]
+set latch_load [list [res 1.41 7.5 l_mp vdda] [res 1.41 7.5 l_mn vdda]]
+set slave_load [list [res 1.41 14 qp vdda] [res 1.41 14 qn vdda]]
+
+lappend rows [list n [mirrored [dict get $twin tails] [dict get $tvc tails] [dict get $clk tails]]]
+lappend rows [list n [mirrored [dict get $twin pairs] [dict get $tvc pairs] [dict get $clk pairs]]]
+lappend rows [list n [mirrored [dict get $twin loads] [dict get $tvc loads] [dict get $clk loads]]]
+lappend rows [list n [concat $half_rg [list $lat_dummy $in1 $in2 $in2 $in1 $lat_dummy] $half_rg]]
 lappend rows [list n [concat [list $lat_dummy] $twin_load [list $lat_dummy $lat_dummy] $clock_load [list $lat_dummy]]]
-lappend rows [list n [list $lat_dummy $in1 $in2 $in2 $in1 $lat_dummy $lat_dummy \
-                           $rg1 $rg2 $rg2 $rg1 $rg1 $rg2 $rg2 $rg1 $lat_dummy]]
 lappend rows [list n [list $lat_dummy $sck1 $sck2 $sck2 $sck1 $sin1 $sin2 $sin2 $sin1 $srg1 $srg2 $srg2 $srg1 \
                            $nu1 $nu2 $lat_dummy]]
+lappend rows [list n [concat [list $rdm] $latch_load [list $rdm $rds] $slave_load [list $rds]]]
 lappend rows [list n [list $dummy_n $trg $trg $trg $trg $tin $tsl $tsl $tsl $tin $trg $trg $trg $trg $dummy_n]]
-lappend rows [list n [list $rdm [res 1.41 7.5 vdda l_mp] [res 1.41 7.5 vdda l_mn] $rdm \
-                           $rds [res 1.41 14 vdda qp] [res 1.41 14 vdda qn] $rds]]
 
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 
+# B path nets and their A twins, and the two halves of differential nets
+proc twin {net} {
+    foreach {a b} {ap bp an bn ib2 ib3 ib6 ib5 pap pbp pan pbn tclkp clkp tclkn clkn dp dn l_mp l_mn qp qn} {
+        if {$net eq $b} { return $a }
+    }
+    if {[regexp {^b_(.*)} $net -> rest]} { return a_$rest }
+    if {[regexp {^c_(.*)} $net -> rest]} { return w_$rest }
+    return {}
+}
+
 # Each channel between two rows has two parts: the lower one takes the
 # strips of the row below, the upper one the gates of the row above, so
 # stubs from the two rows never share a column.
 proc part_nets {terminals direction} {
-    set nets {}
+    set keys {}
     foreach terminal $terminals {
-        if {[lindex $terminal 2] eq $direction} { lappend nets [lindex $terminal 3] }
+        if {[lindex $terminal 2] ne $direction} { continue }
+        set net [lindex $terminal 3]
+        set mate [twin $net]
+        lappend keys [expr {$mate eq {} ? [list $net 0 $net] : [list $mate 1 $net]}]
     }
-    return [lsort -unique $nets]
+    set nets {}
+    foreach key [lsort -unique $keys] { lappend nets [lindex $key 2] }
+    return $nets
 }
 
 set y 0
@@ -448,17 +462,63 @@ foreach tie $ties {
     dict lappend spans $net $ty
 }
 
+# Each trunk starts at the centre of its stubs and moves out a column at a
+# time until it is clear. A net of the B path takes the mirror image of its
+# A twin, and the two halves of a differential net sit either side of the axis.
+proc column_free {x y1 y2} {
+    foreach column $::columns {
+        lassign $column other z1 z2
+        if {abs($other - $x) < $::trunk_pitch - 1e-6 && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { return 0 }
+    }
+    return 1
+}
+
+proc net_range {net} {
+    set ys [dict get $::spans $net]
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {max([tcl::mathfunc::max {*}$ys], [tcl::mathfunc::min {*}$ys] + 1.0) + 0.2}]]
+}
+
+set centroid {}
+dict for {key xs} $reach {
+    lassign $key part net
+    dict lappend centroid $net {*}$xs
+}
+
 set trunks {}
-set left_count 0
-set right_count 0
+set columns {}
+set supply_x [expr {$left_edge - 1.0}]
 dict for {net ys} $spans {
-    if {[llength $ys] < 2 && $net ni $ports} { continue }
-    if {$net in $right_nets} {
-        dict set trunks $net [expr {$right_edge + 1.0 + $right_count * $trunk_pitch}]
-        incr right_count
-    } else {
-        dict set trunks $net [expr {$left_edge - 1.0 - $left_count * $trunk_pitch}]
-        incr left_count
+    if {([llength $ys] < 2 && $net ni $ports) || [dict exists $trunks $net]} { continue }
+    set mate {}
+    foreach other [dict keys $spans] {
+        if {[twin $other] eq $net} { set mate $other }
+    }
+    if {[twin $net] ne {} && [dict exists $spans [twin $net]]} { continue }
+    lassign [net_range $net] y1 y2
+    if {$net in {vssa vdda}} {
+        set x $supply_x
+        set supply_x [expr {$supply_x - $trunk_pitch}]
+        lappend columns [list $x $y1 $y2]
+        dict set trunks $net $x
+        continue
+    }
+    set xs [dict get $centroid $net]
+    set start [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    if {$mate ne {}} { set start [expr {min($start, -$trunk_pitch / 2.0)}] }
+    set start [expr {round($start / 0.05) * 0.05}]
+    for {set step 0} {1} {incr step} {
+        set x [expr {$start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * $trunk_pitch}]
+        if {![column_free $x $y1 $y2]} { continue }
+        if {$mate eq {}} { break }
+        lassign [net_range $mate] z1 z2
+        if {abs(2 * $x) < $trunk_pitch && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { continue }
+        if {[column_free [expr {-$x}] $z1 $z2]} { break }
+    }
+    lappend columns [list $x $y1 $y2]
+    dict set trunks $net $x
+    if {$mate ne {}} {
+        lappend columns [list [expr {-$x}] $z1 $z2]
+        dict set trunks $mate [expr {-$x}]
     }
 }
 
@@ -490,11 +550,8 @@ foreach tie $ties {
 
 set half [expr {$trunk_width / 2.0}]
 dict for {net trunk} $trunks {
-    set ys [dict get $spans $net]
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    if {$y2 - $y1 < 1.0} { set y2 [expr {$y1 + 1.0}] }
-    rect metal3 [expr {$trunk - $half}] [expr {$y1 - 0.2}] [expr {$trunk + $half}] [expr {$y2 + 0.2}]
+    lassign [net_range $net] y1 y2
+    rect metal3 [expr {$trunk - $half}] $y1 [expr {$trunk + $half}] $y2
 }
 
 # ----------------------------------------------------------------------------
