@@ -7,13 +7,13 @@ BLOCKS   := block_mux block_lvc block_polarity block_tvc_amp block_latch block_c
 CORNERS  := typical,slow,fast
 SKEWS    := -20,-5,5,20
 
-.PHONY: all setup stimulus demo test unit signoff blocks lanes accuracy budget clean
+.PHONY: all setup stimulus gds demo test unit signoff blocks lanes accuracy budget clean
 
 all: stimulus
 
 # tools of the machine image, and the Python packages the tests import
 setup:
-	@for tool in ngspice signoff python3; do \
+	@for tool in ngspice signoff python3 magic; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
 	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest==9.2.0
 
@@ -25,6 +25,21 @@ stimulus: benches/function_lanes_stimulus.inc
 benches/function_stimulus.inc benches/function_lanes_stimulus.inc &: benches/function_stimulus.py
 	python3 $<
 
+# core layout from Magic's device generators, rebuilt on every call (a few
+# seconds) so that a patched script is never judged by an old GDS
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds:
+	@mkdir -p build/gds
+	rm -f build/gds/skew_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/skew_core.tcl > build/gds/skew_core.log 2>&1 </dev/null
+	@if grep -q "^Error" build/gds/skew_core.log || [ ! -s build/gds/skew_core.gds ]; then \
+	  cat build/gds/skew_core.log >&2; echo "error: layout/skew_core.tcl did not write the GDS" >&2; exit 1; fi
+
+# picture of the core layout for the datasheet
+doc/skew_core_layout.png: layout/png.py gds
+	klayout -z -r layout/png.py
+
 # whole detector at typical over a default skew sweep, both modes
 demo: setup stimulus
 	signoff sim signoff/measureskew.toml polarity --corner typical --at skew_ps=$(SKEWS) --at flip=0,1
@@ -33,12 +48,12 @@ demo: setup stimulus
 # Tests
 # ----------------------------------------------------------------------------
 
-test: unit signoff
+test: gds unit signoff
 
 unit: setup stimulus
 	python3 -m pytest -q tests
 
-signoff: setup stimulus
+signoff: setup stimulus gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
