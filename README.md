@@ -83,6 +83,7 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a file: the leaf blocks, `skew_core` and the top level `measureskew` |
+| `layout/` | The Magic script that draws `skew_core` from the kit's device generators (`make gds`), and the script of its picture |
 | `benches/` | ngspice decks of the whole-detector benches that the specification's rows name, the flip-point searches (`skew_search.py`), the operating-point check (`check_op.py`), the core bench, `block_*` design benches and the mismatch budget scripts (`budget/`) |
 | `signoff/` | The sign-off configurations of the detector and of the core, the locked limits and the list of open items |
 | `tests/` | Known-answer tests of the bench measurements, their stand-in circuits and the planted fault |

@@ -258,3 +258,13 @@ With the converter resized for matching, its 25 fF capacitor from the input to t
 the bench of entry 26's transient. In steady state the out-of-phase flip point was -2.09, -4.11 and -1.34 ps
 (typical, slow, fast; `offset`, 2026-12-20). The same runs with 18 fF gave -0.38, -0.74 and -0.65 ps, and with
 14 fF +0.82, +1.42 and -0.23 ps, so the capacitor is now 16 fF, between them.
+
+## 35 Core layout routed through a side spine
+
+The first `skew_core` layout took every net that spans rows to a vertical trunk in a spine beside the rows, in
+order of name. The extracted wiring was 49 fF on `dp` against 44 fF on `dn`, and 38.7 fF on `pan` against 30.4 fF
+on `pbn`, so the core decided `lead` low at both +5 and -5 ps in both modes (`core`, typical). Each trunk now sits
+at the centre of its own stubs, a net of the B path takes the mirror image of its A twin, the two halves of each
+differential net sit either side of the axis, and the amplifier loads are turned so that their outputs meet the
+latch row. The wiring is now 18.7 fF against 17.5 fF on `dp` and `dn`, 24.0 fF against 23.9 fF on `pan` and `pbn`,
+and `core` decides correctly at the three corners on the extracted core.
