@@ -52,6 +52,9 @@ proc via2 {x y} {
 # of nf fingers of width w (sources outside, drains shared), {r w l top bottom}
 # for a resistor. Dummies have every terminal on vssa.
 
+# Units at L = 0.15 um keep to one finger, because the generator then puts
+# every other gate contact above the device, where the strips leave.
+
 proc nmos {w l nf d g s} { return [list n $w $l $nf $d $g $s] }
 proc pmos {w l nf d g s} { return [list p $w $l $nf $d $g $s] }
 proc res  {w l top bottom} { return [list r $w $l $top $bottom] }
@@ -315,6 +318,12 @@ set twls2 [nmos 5 0.15 1 vssa tclkn vssa]
 set rdm [res 1.41 7.5 vssa vssa]
 set rds [res 1.41 14 vssa vssa]
 
+set twin_load  [list $twlm1 $twlm2 $twlm2 $twlm1 $twls1 $twls2 $twls2 $twls1 $twlm1 $twlm2 $twlm2 $twlm1]
+set clock_load [list $ck1 $ck2 $ck2 $ck1 $ckl $ckl $ck1 $ck2 $ck2 $ck1]
+set half_rg    [list $rg1 $rg2 $rg2 $rg1]
+set latch_load [list [res 1.41 7.5 l_mp vdda] [res 1.41 7.5 l_mn vdda]]
+set slave_load [list [res 1.41 14 qp vdda] [res 1.41 14 qn vdda]]
+
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top, A path left and B path right
 # ----------------------------------------------------------------------------
@@ -331,12 +340,6 @@ lappend rows [list n [concat [dict get $pola bias] [dict get $twin bias] [dict g
 lappend rows [list n [mirrored [dict get $pola tail] {} [dict get $polb tail]]]
 lappend rows [list n [mirrored [dict get $pola quad] {} [dict get $polb quad]]]
 lappend rows [list n [mirrored [dict get $pola loads] {} [dict get $polb loads]]]
-set twin_load [list $twlm1 $twlm2 $twlm2 $twlm1 $twls1 $twls2 $twls2 $twls1 $twlm1 $twlm2 $twlm2 $twlm1]
-set clock_load [list $ck1 $ck2 $ck2 $ck1 $ckl $ckl $ck1 $ck2 $ck2 $ck1]
-set half_rg    [list $rg1 $rg2 $rg2 $rg1]
-set latch_load [list [res 1.41 7.5 l_mp vdda] [res 1.41 7.5 l_mn vdda]]
-set slave_load [list [res 1.41 14 qp vdda] [res 1.41 14 qn vdda]]
-
 lappend rows [list n [mirrored [dict get $twin tails] [dict get $tvc tails] [dict get $clk tails]]]
 lappend rows [list n [mirrored [dict get $twin pairs] [dict get $tvc pairs] [dict get $clk pairs]]]
 lappend rows [list n [mirrored [dict get $twin loads] [dict get $tvc loads] [dict get $clk loads]]]
