@@ -20,6 +20,7 @@ set track_width  0.3
 set part_gap     0.7
 set trunk_pitch  0.9
 set trunk_width  0.4
+set axis_clear   0.9
 
 # ----------------------------------------------------------------------------
 # Primitives
@@ -215,12 +216,15 @@ proc draw_ring {x1 y1 x2 y2 kind} {
         rect $contact [expr {$a + $inset}] [expr {$b + $inset + 0.1}] [expr {$c - $inset}] [expr {$d - $inset - 0.1}]
     }
 
-    # tie point on the left side, local interconnect up to metal2
-    set x [expr {$x1 + $width / 2.0}]
+    # tie points on both sides, local interconnect up to metal2
     set y [expr {($y1 + $y2) / 2.0}]
-    rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    via1 $x $y
-    return [list $x $y]
+    set points {}
+    foreach x [list [expr {$x1 + $width / 2.0}] [expr {$x2 - $width / 2.0}]] {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        via1 $x $y
+        lappend points $x
+    }
+    return [list {*}$points $y]
 }
 
 # ----------------------------------------------------------------------------
@@ -367,6 +371,36 @@ proc twin {net} {
 # Each channel between two rows has two parts: the lower one takes the
 # strips of the row below, the upper one the gates of the row above, so
 # stubs from the two rows never share a column.
+# A net of the B path shares the track of its A twin when the two stay on
+# their own sides of the axis, so the two paths see the same neighbours.
+proc part_tracks {terminals direction} {
+    set extent {}
+    foreach terminal $terminals {
+        lassign $terminal x ty way net
+        if {$way ne $direction} { continue }
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] low high
+            dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set extent $net [list $x $x]
+        }
+    }
+    set slots {}
+    set count 0
+    foreach net [part_nets $terminals $direction] {
+        set mate [twin $net]
+        if {$mate ne {} && [dict exists $slots $mate]
+                && [lindex [dict get $extent $mate] 1] < -$::axis_clear
+                && [lindex [dict get $extent $net] 0] > $::axis_clear} {
+            dict set slots $net [dict get $slots $mate]
+        } else {
+            dict set slots $net $count
+            incr count
+        }
+    }
+    return [list $count $slots]
+}
+
 proc part_nets {terminals direction} {
     set keys {}
     foreach terminal $terminals {
@@ -402,10 +436,9 @@ foreach row $rows {
     }
 
     # upper part of the channel below: gate tracks
-    set index 0
-    foreach net [part_nets $probe down] {
-        dict set tracks $part $net [expr {$y + $index * $track_pitch}]
-        incr index
+    lassign [part_tracks $probe down] index slots
+    dict for {net slot} $slots {
+        dict set tracks $part $net [expr {$y + $slot * $track_pitch}]
     }
     set down_part $part
     incr part
@@ -432,10 +465,9 @@ foreach row $rows {
 
     # lower part of the channel above: strip tracks
     set y [expr {$ring_y2 + 0.5}]
-    set index 0
-    foreach net [part_nets $terminals up] {
-        dict set tracks $part $net [expr {$y + $index * $track_pitch}]
-        incr index
+    lassign [part_tracks $terminals up] index slots
+    dict for {net slot} $slots {
+        dict set tracks $part $net [expr {$y + $slot * $track_pitch}]
     }
     set y [expr {$y + max(0, $index - 1) * $track_pitch + $part_gap}]
     incr part
@@ -461,7 +493,7 @@ dict for {part nets} $tracks {
     dict for {net track} $nets { dict lappend spans $net $track }
 }
 foreach tie $ties {
-    lassign $tie net x ty
+    lassign $tie net left right ty
     dict lappend spans $net $ty
 }
 
@@ -489,7 +521,7 @@ dict for {key xs} $reach {
 
 set trunks {}
 set columns {}
-set supply_x [expr {$left_edge - 1.0}]
+set supply_x [expr {min($left_edge, -$right_edge) - 1.0}]
 dict for {net ys} $spans {
     if {([llength $ys] < 2 && $net ni $ports) || [dict exists $trunks $net]} { continue }
     set mate {}
@@ -501,7 +533,7 @@ dict for {net ys} $spans {
     if {$net in {vssa vdda}} {
         set x $supply_x
         set supply_x [expr {$supply_x - $trunk_pitch}]
-        lappend columns [list $x $y1 $y2]
+        lappend columns [list $x $y1 $y2] [list [expr {-$x}] $y1 $y2]
         dict set trunks $net $x
         continue
     }
@@ -513,6 +545,7 @@ dict for {net ys} $spans {
         set x [expr {$start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * $trunk_pitch}]
         if {![column_free $x $y1 $y2]} { continue }
         if {$mate eq {}} { break }
+        if {$x > -$trunk_pitch / 2.0 + 1e-6} { continue }
         lassign [net_range $mate] z1 z2
         if {abs(2 * $x) < $trunk_pitch && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { continue }
         if {[column_free [expr {-$x}] $z1 $z2]} { break }
@@ -525,18 +558,61 @@ dict for {net ys} $spans {
     }
 }
 
+# track extents, with the trunk and, for supplies, both spines
+set extents {}
 dict for {key xs} $reach {
     lassign $key part net
-    set track [dict get $tracks $part $net]
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
     if {[dict exists $trunks $net]} {
         set trunk [dict get $trunks $net]
         set x1 [expr {min($x1, $trunk)}]
         set x2 [expr {max($x2, $trunk)}]
-        via2 $trunk $track
+        if {$net in {vssa vdda}} { set x2 [expr {-$trunk}] }
     }
-    set half [expr {$track_width / 2.0}]
+    dict set extents $key [list $x1 $x2]
+}
+
+# The two halves of a differential net, and the two mode nodes of a
+# polarity cell, get tracks of one length where they share a channel part,
+# unless that would reach a track of the other path on the same level.
+proc overlaps {part net x1 x2} {
+    set level [dict get $::tracks $part $net]
+    dict for {key extent} $::extents {
+        lassign $key other_part other
+        if {$other_part != $part || $other eq $net} { continue }
+        if {[dict get $::tracks $part $other] != $level} { continue }
+        lassign $extent z1 z2
+        if {$z1 < $x2 + 1.0 && $x1 < $z2 + 1.0} { return 1 }
+    }
+    return 0
+}
+
+set balanced {pap pan pbp pbn dp dn l_mp l_mn qp qn clkp clkn tclkp tclkn a_sd a_sx b_sd b_sx}
+foreach {first second} $balanced {
+    dict for {key extent} $extents {
+        lassign $key part net
+        if {$net ne $first || ![dict exists $extents [list $part $second]]} { continue }
+        lassign $extent a1 a2
+        lassign [dict get $extents [list $part $second]] b1 b2
+        set x1 [expr {min($a1, $b1)}]
+        set x2 [expr {max($a2, $b2)}]
+        if {[overlaps $part $first $x1 $x2] || [overlaps $part $second $x1 $x2]} { continue }
+        dict set extents [list $part $first] [list $x1 $x2]
+        dict set extents [list $part $second] [list $x1 $x2]
+    }
+}
+
+set half [expr {$track_width / 2.0}]
+dict for {key extent} $extents {
+    lassign $key part net
+    lassign $extent x1 x2
+    set track [dict get $tracks $part $net]
+    if {[dict exists $trunks $net]} {
+        set trunk [dict get $trunks $net]
+        via2 $trunk $track
+        if {$net in {vssa vdda}} { via2 [expr {-$trunk}] $track }
+    }
     rect metal2 [expr {$x1 - 0.16}] [expr {$track - $half}] [expr {$x2 + 0.16}] [expr {$track + $half}]
     if {$net ni $ports} {
         box values [format %.3f $x1] [format %.3f [expr {$track - 0.1}]] [format %.3f [expr {$x1 + 0.2}]] [format %.3f [expr {$track + 0.1}]]
@@ -545,16 +621,21 @@ dict for {key xs} $reach {
 }
 
 foreach tie $ties {
-    lassign $tie net x ty
+    lassign $tie net left right ty
     set trunk [dict get $trunks $net]
     via2 $trunk $ty
-    rect metal2 $trunk [expr {$ty - 0.15}] $x [expr {$ty + 0.15}]
+    via2 [expr {-$trunk}] $ty
+    rect metal2 $trunk [expr {$ty - 0.15}] $left [expr {$ty + 0.15}]
+    rect metal2 $right [expr {$ty - 0.15}] [expr {-$trunk}] [expr {$ty + 0.15}]
 }
 
 set half [expr {$trunk_width / 2.0}]
 dict for {net trunk} $trunks {
     lassign [net_range $net] y1 y2
     rect metal3 [expr {$trunk - $half}] $y1 [expr {$trunk + $half}] $y2
+    if {$net in {vssa vdda}} {
+        rect metal3 [expr {-$trunk - $half}] $y1 [expr {-$trunk + $half}] $y2
+    }
 }
 
 # ----------------------------------------------------------------------------
