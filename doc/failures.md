@@ -266,5 +266,6 @@ order of name. The extracted wiring was 49 fF on `dp` against 44 fF on `dn`, and
 on `pbn`, so the core decided `lead` low at both +5 and -5 ps in both modes (`core`, typical). Each trunk now sits
 at the centre of its own stubs, a net of the B path takes the mirror image of its A twin, the two halves of each
 differential net sit either side of the axis, and the amplifier loads are turned so that their outputs meet the
-latch row. The wiring is now 18.7 fF against 17.5 fF on `dp` and `dn`, 24.0 fF against 23.9 fF on `pan` and `pbn`,
-and `core` decides correctly at the three corners on the extracted core.
+latch row. A net of the B path also shares the track level of its A twin, and the two halves of a differential net
+get tracks of one length. The wiring is now 19.0 fF against 18.3 fF on `dp` and `dn`, 25.2 fF against 24.7 fF on
+`pan` and `pbn`, and `core` decides correctly at the three corners on the extracted core.
