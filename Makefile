@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS   := block_mux block_lvc block_polarity block_tvc_amp block_latch block_core block_bias block_strobe
+BLOCKS   := block_mux block_lvc block_bias block_strobe
+CORE_BLOCKS := block_polarity block_tvc_amp block_latch block_core
 CORNERS  := typical,slow,fast
 SKEWS    := -20,-5,5,20
 
@@ -38,7 +39,7 @@ gds:
 
 # picture of the core layout for the datasheet
 doc/skew_core_layout.png: layout/png.py gds
-	klayout -z -r layout/png.py
+	klayout -zz -r layout/png.py
 
 # whole detector at typical over a default skew sweep, both modes
 demo: setup stimulus
@@ -60,6 +61,7 @@ signoff: setup stimulus gds
 # block benches at every corner, for the design notes
 blocks:
 	@for bench in $(BLOCKS); do signoff sim signoff/measureskew.toml $$bench --corner $(CORNERS); done
+	@for bench in $(CORE_BLOCKS); do signoff sim signoff/skew_core.toml $$bench --corner $(CORNERS); done
 
 # the offset search with a 2 ps step cap and reltol 1e-5, against the figure of a normal run
 accuracy: setup

@@ -3,6 +3,7 @@ measureskew block_core: skew_core decisions, strobe window, conversion slope and
 * block_core.sp    skew_core decisions, strobe window, slope and hysteresis
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/skew_core.spice
+.include $ROOT/cells/cml2cmos.spice
 
 * ----------------------------------------------------------------------------
 * Stimulus

@@ -2,6 +2,7 @@ measureskew block_latch: cml_latch clock headroom, clock-to-q, offset, hysteresi
 * ----------------------------------------------------------------------------
 * block_latch.sp    cml_latch clock-to-q, hysteresis and hold
 * ----------------------------------------------------------------------------
+.include $ROOT/cells/cml2cmos.spice
 
 * ----------------------------------------------------------------------------
 * Stimulus

@@ -19,8 +19,9 @@ vssa vssa 0 0
 vpd   pd   0 0
 
 * An operating point with the pins at vdd/2 failed at the slow corner, so the
-* pins start at their low level and the latch is pointed at one decision.
-.nodeset v(xdut.xcore.xlat.mp)={vdd} v(xdut.xcore.xlat.mn)={vdd-0.45} v(xdut.qp)={vdd} v(xdut.qn)={vdd-0.45}
+* pins start at their low level and the latch output is pointed at one
+* decision.
+.nodeset v(xdut.qp)={vdd} v(xdut.qn)={vdd-0.45}
 
 * The attenuators answer the first full step with a tail that decays over
 * about 10 ns, so the strobes read start 25 ns later than the first edge.
