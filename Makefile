@@ -5,9 +5,10 @@
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS   := block_mux block_lvc block_polarity block_tvc_amp block_latch block_core block_bias block_strobe
 CORNERS  := typical,slow,fast
+CROSSED  := ss_cold_rlow,ff_hot_low,ff_hot_high,tt_cold_high
 SKEWS    := -20,-5,5,20
 
-.PHONY: all setup stimulus demo test unit signoff blocks lanes accuracy budget clean
+.PHONY: all setup stimulus demo test unit signoff blocks crossed lanes accuracy budget clean
 
 all: stimulus
 
@@ -45,6 +46,12 @@ signoff: setup stimulus
 # block benches at every corner, for the design notes
 blocks:
 	@for bench in $(BLOCKS); do signoff sim signoff/measureskew.toml $$bench --corner $(CORNERS); done
+
+# block benches and polarity at the crossed corners of benches/crossed.toml,
+# outside CI (about 45 minutes on two processes); results go in the design notes
+crossed: setup stimulus
+	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) -j 2 --out build/crossed/blocks
+	signoff sim benches/crossed.toml polarity --corner $(CROSSED) --at skew_ps=5,-5 --at flip=0,1 -j 2 --out build/crossed/polarity
 
 # the offset search with a 2 ps step cap and reltol 1e-5, against the figure of a normal run
 accuracy: setup
