@@ -48,7 +48,7 @@ blocks:
 	@for bench in $(BLOCKS); do signoff sim signoff/measureskew.toml $$bench --corner $(CORNERS); done
 
 # block benches and polarity at the crossed corners of benches/crossed.toml,
-# outside CI (about 45 minutes on two processes); results go in the design notes
+# outside CI (about 15 minutes on two processes); results go in the design notes
 crossed: setup stimulus
 	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) -j 2 --out build/crossed/blocks
 	signoff sim benches/crossed.toml polarity --corner $(CROSSED) --at skew_ps=5,-5 --at flip=0,1 -j 2 --out build/crossed/polarity

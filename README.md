@@ -72,9 +72,11 @@ make test
 ```
 
 Both commands install what they need (pytest from PyPI) and stop with an error where a tool of the machine image is
-missing. Four longer runs are make targets for the design notes and never run in CI: `make blocks` (the block
-benches at the three corners), `make lanes` (the function bench on every lane), `make budget` (the mismatch budget,
-about an hour) and `make accuracy` (the offset search with a 2 ps step cap and reltol 1e-5).
+missing. Five longer runs are make targets for the design notes and never run in CI: `make blocks` (the block
+benches at the three corners), `make crossed` (the block benches and `polarity` at the four crossed corners of
+`benches/crossed.toml`, about 15 minutes on two processes), `make lanes` (the function bench on every lane),
+`make budget` (the mismatch budget, about an hour) and `make accuracy` (the offset search with a 2 ps step cap and
+reltol 1e-5).
 
 ## 3 Files
 
@@ -83,7 +85,7 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a file: the leaf blocks, `skew_core` and the top level `measureskew` |
-| `benches/` | ngspice decks of the whole-detector benches that the specification's rows name, the flip-point searches (`skew_search.py`), the operating-point check (`check_op.py`), the core bench, `block_*` design benches and the mismatch budget scripts (`budget/`) |
+| `benches/` | ngspice decks of the whole-detector benches that the specification's rows name, the flip-point searches (`skew_search.py`), the operating-point check (`check_op.py`), the core bench, `block_*` design benches, the crossed-corner configuration (`crossed.toml`) and the mismatch budget scripts (`budget/`) |
 | `signoff/` | The sign-off configurations of the detector and of the core, the locked limits and the list of open items |
 | `tests/` | Known-answer tests of the bench measurements, their stand-in circuits and the planted fault |
 | `doc/` | Datasheet, design notes, design review table and design failures |

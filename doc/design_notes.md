@@ -404,3 +404,179 @@ The step cap of the search transients is 25 ps. One search transient at typical,
 25 and 50 ps, moved the figure by less than 0.01 ps of skew (the circuits of the last landing, 2026-12-20). The check
 that the issue of this work asks for, each search with a 2 ps cap and reltol 1e-5 (`make accuracy`), was not run
 in this session.
+
+## 9 Crossed corners
+The locked corners pair slow process with low supply, cold and high RC, and fast process with high supply, hot and
+low RC. The supply and temperature ranges of the specification also allow the four crossings of the next table. They
+were run once, outside CI, on 2026-12-20 on the circuits of commit `3f1da3c` (the cells of the clean-clone run of
+`8b52e7c`), from `benches/crossed.toml` with the two commands of `make crossed`, and then with `offset` (both
+modes), `startup` and, at `ff_hot_high` alone, `wakeup` from the same configuration, two ngspice processes at a
+time.
+
+| Corner | Process | vdd | Temperature | res and cap |
+|---|---|---|---|---|
+| `ss_cold_rlow` | ss | 1.62 V | -40 C | low |
+| `ff_hot_low` | ff | 1.62 V | 85 C | typical |
+| `ff_hot_high` | ff | 1.98 V | 85 C | high |
+| `tt_cold_high` | tt | 1.98 V | -40 C | typical |
+
+### 9.1 Whole detector
+
+The next table gives the whole-detector figures. The locked columns come from the clean-clone run of `8b52e7c`
+(measureskew datasheet, section 4), whose cells are those run here. The crossed columns come from `signoff sim
+benches/crossed.toml polarity --at skew_ps=5,-5 --at flip=0,1` (run folder `build/crossed/polarity`), `offset --at
+flip=0,1` (`build/crossed/offset`), `startup` (`build/crossed/startup`) and `wakeup --at skew_ps=5,-5`
+(`build/crossed/wakeup`). No run had a failed operating point (`check_op.py` and each log).
+
+| Figure | Bench | Typical | Slow | Fast | ss_cold_rlow | ff_hot_low | ff_hot_high | tt_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| Wrong decisions at +5 and -5 ps, both modes | polarity | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Flip point, in-phase (ps) | offset | 0.24 | 0.18 | 0.34 | 0.38 | 0.23 | 0.18 | 0.23 |
+| Flip point, out-of-phase (ps) | offset | 0.23 | 0.23 | -0.46 | 0.17 | -0.71 | **-3.46** | -0.55 |
+| Bias start-up (ns) | startup | 88.1 | 122.1 | 73.8 | 92.8 | 93.3 | 145.9 | 93.4 |
+| Release to only correct decisions, +5 and -5 ps (ns) | wakeup | 6.5, 79.0 | 11.5, 101.5 | 1.5, 61.5 | not run | not run | 1.5, 99.0 | not run |
+
+`polarity` made no wrong decision at any crossed corner. The out-of-phase flip point at `ff_hot_high` is -3.46 ps,
+beyond the specification's 3 ps systematic offset, so the detector fails that row at a corner that the
+specification's ranges allow (design failures, entry 35). It still decides +5 and -5 ps correctly there. The flip
+points after a leading and after a lagging strobe differ by 0.12 to 0.30 ps at the crossed corners, against 0.05 to
+0.30 ps at the locked ones, so the latch keeps no memory of its last decision at these corners either.
+
+### 9.2 Block benches
+
+The next table lists the block figures. The locked columns come from `signoff sim signoff/measureskew.toml BLOCKS
+--corner typical,slow,fast -j 2 --out build/blocks`, the crossed columns from `make crossed`
+(`build/crossed/blocks`), both on 2026-12-20 on commit `3f1da3c`. The block benches feed 40 uA on each bias line and
+an ideal vref, so only `block_bias` carries the bias current of each corner. No block run had a failed operating
+point.
+
+| Figure | Bench | Typical | Slow | Fast | ss_cold_rlow | ff_hot_low | ff_hot_high | tt_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| Multiplexer on-resistance at the crossing (ohm) | block_mux | 161 | 179 | 169 | 179 | 211 | 169 | 112 |
+| Multiplexer path time constant (ps) | block_mux | 17.2 | 20.2 | 17.2 | 19.6 | 22.1 | 17.7 | 11.8 |
+| Multiplexer rise against fall (ps) | block_mux | -0.93 | 0.85 | -1.94 | -1.13 | -0.54 | -0.69 | -1.04 |
+| Front end rise against fall, pin to converter output (ps) | block_lvc | -3.51 | -4.75 | -3.34 | -5.25 | -2.01 | -0.19 | -3.81 |
+| Converter share of it (ps) | block_lvc | -2.62 | -5.69 | -1.47 | -4.24 | -1.53 | 0.43 | -2.81 |
+| Front end delay, rising (ps) | block_lvc | 177.3 | 176.7 | 172.7 | 167.4 | 195.5 | 189.0 | 153.1 |
+| DQ lane 7 against DQS lane 0, rising (ps) | block_lvc | -0.008 | -0.011 | -0.008 | -0.014 | -0.011 | -0.006 | -0.006 |
+| Converter output slope, rising (mV/ps) | block_lvc | 1.14 | 1.24 | 1.02 | 0.99 | 0.92 | 1.27 | 1.39 |
+| Converter pair current at the crossing, rising and falling input (uA) | block_lvc | 317, 351 | 302, 344 | 324, 350 | 306, 350 | 322, 344 | 326, 345 | 314, 349 |
+| Converter supply current (mA) | block_lvc | 0.83 | 0.83 | 0.82 | 0.82 | 0.82 | 0.83 | 0.83 |
+| Polarity delay (ps) | block_polarity | 63.7 | 67.0 | 58.8 | 55.0 | 66.8 | 72.9 | 59.6 |
+| Polarity output slope (mV/ps) | block_polarity | 4.16 | 4.34 | 3.95 | 3.89 | 4.01 | 4.43 | 4.36 |
+| Polarity output swing (V) | block_polarity | 0.330 | 0.355 | 0.296 | 0.267 | 0.327 | 0.394 | 0.330 |
+| Conversion amplifier gain | block_tvc_amp | 2.34 | 2.83 | 1.98 | 2.19 | 2.18 | 2.52 | 2.68 |
+| Conversion amplifier output common mode (V) | block_tvc_amp | 1.34 | 1.13 | 1.57 | 1.26 | 1.17 | 1.43 | 1.53 |
+| Latch master clock devices, drain to source (V) | block_latch | 0.66 | 0.64 | 0.69 | 0.65 | 0.67 | 0.67 | 0.67 |
+| Regeneration tail node with the clock low (V) | block_latch | 0.40 | 0.19 | 0.62 | 0.19 | 0.29 | 0.62 | 0.54 |
+| Input tail node (V) | block_latch | 0.54 | 0.30 | 0.78 | 0.30 | 0.45 | 0.78 | 0.67 |
+| Latch clock to q (ps) | block_latch | 124 | 127 | 125 | 117 | 139 | 135 | 109 |
+| Latch clock to `lead` (ps) | block_latch | 406 | 441 | 381 | 432 | 406 | 393 | 384 |
+| Latch hysteresis (mV) | block_latch | 0.11 | 0.11 | 0.11 | 0.11 | 0.12 | -0.21 | 0.11 |
+| Decisions lost to full-scale pulses (of 88) | block_latch | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Wrong decisions at +5 and -5 ps, both modes | block_core | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Clock to conversion peak, mean and worst (ps) | block_core | -0.1, -1.5 | 3.1, 5.4 | -5.7, -8.0 | -6.8, -9.2 | 0.2, 2.5 | 2.9, 5.3 | -1.7, -4.0 |
+| Conversion slope at the clock edge (mV per ps of skew) | block_core | 6.40 | 6.94 | 5.60 | 5.73 | 5.92 | 6.89 | 7.07 |
+| Core latency to 90 % of q and to `lead` (ps) | block_core | 374, 529 | 415, 624 | 383, 483 | 337, 610 | 432, 581 | 420, 509 | 337, 455 |
+| Hysteresis in skew (ps) | block_core | -0.05 | -0.05 | -0.09 | 0.00 | -0.09 | -0.09 | -0.05 |
+| Core and `cml2cmos` current (mA) | block_core | 2.88 | 2.73 | 2.97 | 2.80 | 2.78 | 2.93 | 2.94 |
+| Current of each bias line (uA) | block_bias | 48.2 | 31.2 | 71.0 | 42.8 | 52.1 | 52.6 | 43.1 |
+| Bias supply current, lines excluded (mA) | block_bias | 0.288 | 0.219 | 0.379 | 0.293 | 0.274 | 0.284 | 0.300 |
+| vref error against 0.175 vdda (mV) | block_bias | -0.08 | -0.30 | 0.21 | -0.40 | 0.06 | 0.16 | -0.18 |
+| vref ripple, 50 mV at 100 MHz on vdda (mV peak-to-peak) | block_bias | 0.18 | 0.10 | 0.31 | 0.37 | 0.16 | 0.08 | 0.19 |
+| Settling after power-down release (ns) | block_bias | 8.0 | 13.4 | 22.1 | 17.6 | 25.7 | 41.1 | 8.8 |
+| Settling after a 100 ns supply ramp (ns) | block_bias | 104.1 | 135.0 | 76.6 | 70.7 | 103.5 | 146.1 | 103.9 |
+| Bias current in power-down (uA) | block_bias | 0.74 | 0.62 | 0.91 | 0.83 | 0.64 | 0.69 | 0.84 |
+| Shortest strobe pulse over eight release phases (ps) | block_strobe | 1351 | 1419 | 1318 | 1419 | 1334 | 1318 | 1352 |
+| Strobe enable after release, fewest and most DQS periods | block_strobe | 1.37, 2.24 | 1.46, 2.34 | 1.19, 2.06 | 1.46, 2.34 | 1.36, 2.23 | 1.19, 2.06 | 1.35, 2.22 |
+
+Every block works at every crossed corner. The latch tail nodes are nowhere lower than at slow (0.19 V), the latch
+regenerates and holds all 88 decisions, the bias starts, and the core decides +5 and -5 ps in both modes. The
+figures outside the locked spread are these:
+- At `ff_hot_low` the multiplexer on-resistance (211 ohm) and path time constant (22.1 ps) are the highest of all
+  corners, the converter slope (0.92 mV/ps) the lowest, and the latch clock to q (139 ps) the longest, because the
+  hot, low supply gives the least gate drive. The on-resistance is 18% above the locked spread, and the others are
+  within 10% of it.
+- At `ss_cold_rlow` the low load resistors give the polarity cell its smallest swing (0.267 V), and the clock lands
+  9.2 ps ahead of the conversion peak at worst, within the 25 ps window of the measureskew architecture (section
+  5.3). The front end rise against fall (-5.25 ps) is 0.5 ps past slow, yet the out-of-phase flip point there is
+  0.17 ps. `block_strobe` holds no resistor or capacitor whose corner is crossed, so its figures repeat those of
+  slow at `ss_cold_rlow` and those of fast at `ff_hot_high`.
+- At `ff_hot_high` the front end rise against fall is -0.19 ps against -3.34 ps at fast, and the vref filter takes
+  41.1 ns to settle after release and 146.1 ns after a 100 ns ramp. Both are explained below. The latch hysteresis
+  of -0.21 mV is negative, which a latch cannot have as memory, and about one step of the ramp (0.17 mV), so it is
+  the resolution of the bench. No decision is lost in the hold test there.
+
+### 9.3 Out-of-phase offset at ff_hot_high
+
+The out-of-phase flip point moves with the resistor and capacitor corner. `ff_hot_high` and fast differ only in it
+(ff, 1.98 V, 85 C), and their flip points are -3.46 and -0.46 ps. The next table gives the same search at ff, 1.98
+V, 85 C with the resistor and capacitor corners split, and with the MIM capacitors that set the front end balance
+held at their cap-low values by ideal capacitors in a copy of the netlist (the converter's input to shared-source
+capacitor `xcca`, 21.4 fF at cap high and 15.0 fF at cap low, and the attenuator's `xc1` and `xc2`, 159 and 174 fF
+against 121 and 133 fF). These runs are `benches/skew_search.py offset` run by hand with flip 1 on edited copies of
+the header and cells of the `ff_hot_high` run (folder `build/diag`, 2026-12-20).
+
+| res | cap | Held at their cap-low values | Flip point, out-of-phase (ps) |
+|---|---|---|---|
+| low | low | | -0.46 (fast, clean-clone run of `8b52e7c`) |
+| high | low | | -1.13 |
+| low | high | | -1.69 |
+| high | high | | -3.46 (`ff_hot_high`) |
+| high | high | `xcca` | -1.86 |
+| high | high | `xcca`, `xc1`, `xc2` | -1.23 |
+
+`xcca` sets the balance between the converter's shared-source pair and its degenerated pair (design failures, entry
+34), and it is a 2.85 um square MIM capacitor whose value moves by 42% between the cap corners, largely through its
+edge. The capacitances that it balances are those of the pair devices and do not follow the MIM corner. Holding it
+alone recovers 1.6 ps of the 3.0 ps. The attenuator holds the multiplexer and converter input in its lower leg, so
+its compensation moves with the MIM corner too, and holding its two capacitors recovers another 0.6 ps. `block_lvc`
+shows the same split with its ideal bias: its front end rise against fall at ff, 1.98 V, 85 C is -3.34 ps (res and
+cap low), -3.43 ps (res high) and -0.39 ps (cap high), the last two from edited copies of its `ff_hot_high` deck.
+The res-high share that `block_lvc` does not show (about 0.7 ps in the whole detector) comes through what that bench
+holds ideal, most likely the bias current, which falls from 71.0 to 52.6 uA on `block_bias` from fast to
+`ff_hot_high`.
+
+The proposed fix is to make `xcca` follow the devices that it balances rather than the MIM corner. It can be built
+from a pfet_01v8 gate of the input pair's own type with source and drain tied, or from two larger MIM capacitors in
+series, whose edge term is a smaller share, so that only the 11% area term of the MIM corner is left (about 0.5 ps
+at the measured 0.25 ps/fF). Either must be set again on `offset` out-of-phase at slow, fast and `ff_hot_high`. The
+attenuator's share can be reduced by giving its upper capacitor the same share of non-MIM capacitance as its lower
+leg holds, so that the compensation ratio no longer moves with the MIM corner.
+
+### 9.4 vref settling at ff_hot_high
+
+The bias current settles within 7 ns at `ff_hot_high` after release and within 2 ns after the 100 ns ramp, and it is
+vref that sets the figures (copies of the `block_bias` decks of both runs with the settling of each signal printed
+and more nodes saved, folder `build/diag`). Its two-section filter has both its resistors and its MIM capacitors at
+the high corner there. The vref error fell from 23.7 to 4.7 mV between 50 and 100 ns after the ramp, a time constant
+of about 31 ns against 19 ns at fast and 29 ns at slow. After release, vref starts 4.2 mV above its final value at
+`ff_hot_high` (3.1 mV at fast, 0.3 mV at slow). In power-down the switched divider floats at the tap voltage, and
+its 120 um PMOS switch (`xmvp`, L = 0.18 um) leaks into it with 1.6 V across it at 85 C, which lifts the tap of the
+always-on 2.4 Mohm divider. In a copy of the netlist with that switch at L = 0.5 um, vref in power-down came within
+1.1 mV of its final value and the release settling fell from 41.1 to 6.5 ns, while the ramp settling stayed at 149
+ns. The whole-detector `startup` figure at `ff_hot_high` is 145.9 ns against the specification's 150 ns, which is
+met with 4 ns to spare, and `wakeup` there gives its first of only correct decisions 99.0 ns after release at -5 ps
+(out-of-phase), against the 150 ns limit.
+
+Nothing fails here, but the start-up margin is the smallest of any corner. The proposed fix has two parts. The
+power-down step goes away with a longer divider switch (L = 0.5 um, widened to keep its share of the divider ratio).
+The ramp settling needs a shorter filter time constant during start-up only, for example a switch across the
+filter's series resistor that is closed until some time after `bias_ok` rises, so that the ripple rejection of the
+running filter is kept.
+
+### 9.5 Run times
+
+Each ngspice run used one thread, and two runs shared two cores. The next table gives the wall time of each bench at
+each crossed corner, summed over its runs, from the run folders.
+
+| Bench | Runs at each corner | ss_cold_rlow | ff_hot_low | ff_hot_high | tt_cold_high |
+|---|---|---|---|---|---|
+| Eight block benches | 8 | 215 | 228 | 207 | 222 |
+| polarity | 4 | 157 | 173 | 238 | 276 |
+| offset | 2 | 386 | 377 | 558 | 474 |
+| startup | 1 | 158 | 171 | 158 | 151 |
+| wakeup | 2, at ff_hot_high only | | | 477 | |
+
+The eight block benches took 221, 215 and 221 s at typical, slow and fast. A `polarity` run took 34 to 76 s, and the
+two commands of `make crossed` took 15 minutes with two processes.

@@ -258,3 +258,16 @@ With the converter resized for matching, its 25 fF capacitor from the input to t
 the bench of entry 26's transient. In steady state the out-of-phase flip point was -2.09, -4.11 and -1.34 ps
 (typical, slow, fast; `offset`, 2026-12-20). The same runs with 18 fF gave -0.38, -0.74 and -0.65 ps, and with
 14 fF +0.82, +1.42 and -0.23 ps, so the capacitor is now 16 fF, between them.
+
+## 35 Out-of-phase offset at fast process with high RC
+
+At ff, 1.98 V, 85 C with res and cap high (`ff_hot_high`, a crossing that the specification's ranges allow and the
+locked corners leave out), the out-of-phase flip point is -3.46 ps against the specification's 3 ps (`offset`,
+2026-12-20, commit `3f1da3c`). The fast corner differs from it only in res and cap (low) and gives -0.46 ps.
+`polarity` still decides +5 and -5 ps correctly there. The converter's 16 fF balance capacitor of entry 34 is a
+small MIM square, 15.0 fF at cap low and 21.4 fF at cap high, while the pair capacitances that it balances do not
+follow the MIM corner. Held at its cap-low value, the flip point is -1.86 ps, and with the attenuator capacitors
+held too, -1.23 ps. The rest comes with res high, most likely through the lower bias current. The proposed fix is a
+balance capacitor that follows the pair devices (a pfet_01v8 gate) or whose value moves only with the MIM area term,
+set again on `offset` out-of-phase at slow, fast and `ff_hot_high`. It is not fixed (measureskew design notes,
+section 9.3).
