@@ -43,7 +43,7 @@ doc/skew_core_layout.png: layout/png.py gds
 	klayout -zz -r layout/png.py
 
 # whole detector at typical over a default skew sweep, both modes
-demo: setup stimulus
+demo: setup stimulus gds
 	signoff sim signoff/measureskew.toml polarity --corner typical --at skew_ps=$(SKEWS) --at flip=0,1
 
 # ----------------------------------------------------------------------------
@@ -60,22 +60,22 @@ signoff: setup stimulus gds
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # block benches at every corner, for the design notes
-blocks:
+blocks: setup gds
 	@for bench in $(BLOCKS); do signoff sim signoff/measureskew.toml $$bench --corner $(CORNERS); done
 	@for bench in $(CORE_BLOCKS); do signoff sim signoff/skew_core.toml $$bench --corner $(CORNERS); done
 
 # block benches and polarity at the crossed corners of benches/crossed.toml,
 # outside CI (about 15 minutes on two processes); results go in the design notes
-crossed: setup stimulus
-	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) -j 2 --out build/crossed/blocks
+crossed: setup stimulus gds
+	signoff sim benches/crossed.toml $(BLOCKS) $(CORE_BLOCKS) --corner $(CROSSED) -j 2 --out build/crossed/blocks
 	signoff sim benches/crossed.toml polarity --corner $(CROSSED) --at skew_ps=5,-5 --at flip=0,1 -j 2 --out build/crossed/polarity
 
 # the offset search with a 2 ps step cap and reltol 1e-5, against the figure of a normal run
-accuracy: setup
+accuracy: setup gds
 	SKEW_SEARCH_STEP_PS=2 SKEW_SEARCH_RELTOL=1e-5 signoff sim signoff/measureskew.toml offset --corner slow,typical --at flip=0,1 --samples 0 --out build/accuracy
 
 # every lane in both modes at every corner, too long for CI; its results go in the design notes
-lanes: setup stimulus
+lanes: setup stimulus gds
 	signoff sim signoff/measureskew.toml function_lanes --corner $(CORNERS)
 
 clean:
@@ -85,7 +85,7 @@ clean:
 # each device alone, sensitivities from probe copies of the netlist (about an
 # hour on two processes, never part of CI)
 BUDGET := build/budget
-budget: setup stimulus
+budget: setup stimulus gds
 	signoff sim signoff/measureskew.toml budget_offset --corner typical --at flip=0 -j 1 --out $(BUDGET)/base0 & pid=$$!; \
 	signoff sim signoff/measureskew.toml budget_offset --corner typical --at flip=1 -j 1 --out $(BUDGET)/base1 \
 	  && wait $$pid
