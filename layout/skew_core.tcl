@@ -387,7 +387,14 @@ proc part_tracks {terminals direction} {
     }
     set slots {}
     set count 0
-    foreach net [part_nets $terminals $direction] {
+    lassign [part_order [part_nets $terminals $direction]] nets shields
+    set fences {}
+    foreach net $nets {
+        if {$net in $shields && $net ne "vssa"} {
+            lappend fences $count
+            incr count
+            continue
+        }
         set mate [twin $net]
         if {$mate ne {} && [dict exists $slots $mate]
                 && [lindex [dict get $extent $mate] 1] < -$::axis_clear
@@ -398,7 +405,48 @@ proc part_tracks {terminals direction} {
             incr count
         }
     }
-    return [list $count $slots]
+    return [list $count $slots $fences]
+}
+
+# The slave outputs swing fully after every decision, so wherever they share
+# a channel part they get a band of their own, fenced by vssa tracks, with
+# the master and latch input nets below it and the rest above. A master node
+# then sees qp and qn alike and the balance of the neutralising devices holds.
+set master_nets {l_mp l_mn dp dn}
+set slave_nets  {qp qn}
+
+proc part_order {nets} {
+    set slave {}
+    set master {}
+    set rest {}
+    foreach net $nets {
+        if {$net in $::slave_nets} {
+            lappend slave $net
+        } elseif {$net in $::master_nets} {
+            lappend master $net
+        } elseif {$net ne "vssa"} {
+            lappend rest $net
+        }
+    }
+    if {$slave eq {}} { return [list $nets {}] }
+    set order {}
+    set shields {}
+    set below [concat $master [expr {$master eq {} ? $rest : {}}]]
+    set above [expr {$master eq {} ? {} : $rest}]
+    if {$below ne {}} {
+        lappend order {*}$below
+        lappend shields [expr {"vssa" in $nets ? "vssa" : "shield_below"}]
+        lappend order [lindex $shields end]
+    }
+    lappend order {*}$slave
+    if {$above ne {}} {
+        lappend shields shield_above
+        lappend order shield_above
+        lappend order {*}$above
+    } elseif {"vssa" in $nets && "vssa" ni $order} {
+        lappend order vssa
+    }
+    return [list $order $shields]
 }
 
 proc part_nets {terminals direction} {
@@ -416,6 +464,7 @@ proc part_nets {terminals direction} {
 
 set y 0
 set tracks {}
+set fence_tracks {}
 set stubs {}
 set ties {}
 set left_edge 0
@@ -436,10 +485,11 @@ foreach row $rows {
     }
 
     # upper part of the channel below: gate tracks
-    lassign [part_tracks $probe down] index slots
+    lassign [part_tracks $probe down] index slots fences
     dict for {net slot} $slots {
         dict set tracks $part $net [expr {$y + $slot * $track_pitch}]
     }
+    foreach slot $fences { lappend fence_tracks [expr {$y + $slot * $track_pitch}] }
     set down_part $part
     incr part
     set y [expr {$y + $index * $track_pitch + 0.4}]
@@ -465,10 +515,11 @@ foreach row $rows {
 
     # lower part of the channel above: strip tracks
     set y [expr {$ring_y2 + 0.5}]
-    lassign [part_tracks $terminals up] index slots
+    lassign [part_tracks $terminals up] index slots fences
     dict for {net slot} $slots {
         dict set tracks $part $net [expr {$y + $slot * $track_pitch}]
     }
+    foreach slot $fences { lappend fence_tracks [expr {$y + $slot * $track_pitch}] }
     set y [expr {$y + max(0, $index - 1) * $track_pitch + $part_gap}]
     incr part
 }
@@ -500,12 +551,41 @@ foreach tie $ties {
 # Each trunk starts at the centre of its stubs and moves out a column at a
 # time until it is clear. A net of the B path takes the mirror image of its
 # A twin, and the two halves of a differential net sit either side of the axis.
-proc column_free {x y1 y2} {
+proc column_free {x y1 y2 {net {}}} {
     foreach column $::columns {
-        lassign $column other z1 z2
-        if {abs($other - $x) < $::trunk_pitch - 1e-6 && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { return 0 }
+        lassign $column other z1 z2 owner
+        set clear [expr {[apart $net $owner] ? 2 * $::trunk_pitch : $::trunk_pitch}]
+        if {abs($other - $x) < $clear - 1e-6 && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { return 0 }
     }
     return 1
+}
+
+# A slave output trunk keeps a column clear of every master or latch input
+# trunk beside it, and that column takes a vssa shield.
+proc apart {net other} {
+    expr {($net in $::slave_nets && $other in $::master_nets)
+          || ($net in $::master_nets && $other in $::slave_nets)}
+}
+
+proc add_shields {net x y1 y2} {
+    foreach column $::columns {
+        lassign $column other z1 z2 owner
+        if {![apart $net $owner] || abs(abs($other - $x) - 2 * $::trunk_pitch) > 1e-6} { continue }
+        set low [expr {max($y1, $z1)}]
+        set high [expr {min($y2, $z2)}]
+        if {$low >= $high} { continue }
+        set ties {}
+        foreach y $::ground_tracks {
+            if {$y > $low - 0.2 && $y < $high + 0.2} { lappend ties $y }
+        }
+        if {$ties eq {}} { continue }
+        set low [expr {min($low, [lindex $ties 0] - 0.2)}]
+        set high [expr {max($high, [lindex $ties end] + 0.2)}]
+        set middle [expr {($x + $other) / 2.0}]
+        if {![column_free $middle $low $high]} { continue }
+        lappend ::columns [list $middle $low $high vssa]
+        lappend ::shields [list $middle $low $high $ties]
+    }
 }
 
 proc net_range {net} {
@@ -521,6 +601,12 @@ dict for {key xs} $reach {
 
 set trunks {}
 set columns {}
+set shields {}
+set ground_tracks $fence_tracks
+dict for {part nets} $tracks {
+    if {[dict exists $nets vssa]} { lappend ground_tracks [dict get $nets vssa] }
+}
+set ground_tracks [lsort -real $ground_tracks]
 set supply_x [expr {min($left_edge, -$right_edge) - 1.0}]
 dict for {net ys} $spans {
     if {([llength $ys] < 2 && $net ni $ports) || [dict exists $trunks $net]} { continue }
@@ -543,17 +629,19 @@ dict for {net ys} $spans {
     set start [expr {round($start / 0.05) * 0.05}]
     for {set step 0} {1} {incr step} {
         set x [expr {$start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * $trunk_pitch}]
-        if {![column_free $x $y1 $y2]} { continue }
+        if {![column_free $x $y1 $y2 $net]} { continue }
         if {$mate eq {}} { break }
         if {$x > -$trunk_pitch / 2.0 + 1e-6} { continue }
         lassign [net_range $mate] z1 z2
         if {abs(2 * $x) < $trunk_pitch && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { continue }
-        if {[column_free [expr {-$x}] $z1 $z2]} { break }
+        if {[column_free [expr {-$x}] $z1 $z2 $mate]} { break }
     }
-    lappend columns [list $x $y1 $y2]
+    add_shields $net $x $y1 $y2
+    lappend columns [list $x $y1 $y2 $net]
     dict set trunks $net $x
     if {$mate ne {}} {
-        lappend columns [list [expr {-$x}] $z1 $z2]
+        add_shields $mate [expr {-$x}] $z1 $z2
+        lappend columns [list [expr {-$x}] $z1 $z2 $mate]
         dict set trunks $mate [expr {-$x}]
     }
 }
@@ -629,7 +717,21 @@ foreach tie $ties {
     rect metal2 $right [expr {$ty - 0.15}] [expr {-$trunk}] [expr {$ty + 0.15}]
 }
 
+# fence tracks and shield columns, tied to vssa at every crossing
+set spine [dict get $trunks vssa]
+foreach y $fence_tracks {
+    via2 $spine $y
+    via2 [expr {-$spine}] $y
+    rect metal2 $spine [expr {$y - 0.15}] [expr {-$spine}] [expr {$y + 0.15}]
+}
+
 set half [expr {$trunk_width / 2.0}]
+foreach shield $shields {
+    lassign $shield x y1 y2 ties
+    rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    foreach y $ties { via2 $x $y }
+}
+
 dict for {net trunk} $trunks {
     lassign [net_range $net] y1 y2
     rect metal3 [expr {$trunk - $half}] $y1 [expr {$trunk + $half}] $y2
