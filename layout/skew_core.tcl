@@ -257,7 +257,9 @@ proc polarity_rows {p inp inn flip outp outn ib} {
 }
 
 # conversion amplifier pairs and tails; the clock driver is the same with
-# its a pair at rest on the common-mode node
+# its a pair at rest on the common-mode node. The pairs are in that order,
+# split by a dummy, so that every output strip borders each tail as often as
+# the other output does and the four pairs share one centroid.
 proc amplifier_rows {p ap an bp bn outp outn ib l} {
     set dummy [nmos 1 $l 1 vssa vssa vssa]
     set a1 [nmos 5 $l 1 $outn $ap ${p}ta]
@@ -267,7 +269,7 @@ proc amplifier_rows {p ap an bp bn outp outn ib l} {
     set ta [nmos 4 0.3 1 ${p}ta $ib vssa]
     set tb [nmos 4 0.3 1 ${p}tb $ib vssa]
     dict set rows bias  [list [nmos 4 0.3 1 $ib $ib vssa] [nmos 1 0.15 1 $ib pd vssa]]
-    dict set rows pairs [list $dummy $a1 $a2 $a2 $a1 $b1 $b2 $b2 $b1 $dummy]
+    dict set rows pairs [list $dummy $a1 $b1 $b2 $a2 $dummy $a2 $b2 $b1 $a1 $dummy]
     dict set rows tails [list $ta $tb $tb $ta $ta $tb $tb $ta $ta $tb $tb $ta]
     return $rows
 }
@@ -349,8 +351,10 @@ lappend rows [list n [mirrored [dict get $twin pairs] [dict get $tvc pairs] [dic
 lappend rows [list n [mirrored [dict get $twin loads] [dict get $tvc loads] [dict get $clk loads]]]
 lappend rows [list n [concat $half_rg [list $lat_dummy $in1 $in2 $in2 $in1 $lat_dummy] $half_rg]]
 lappend rows [list n [concat [list $lat_dummy] $twin_load [list $lat_dummy $lat_dummy] $clock_load [list $lat_dummy]]]
-lappend rows [list n [list $lat_dummy $sck1 $sck2 $sck2 $sck1 $sin1 $sin2 $sin2 $sin1 $srg1 $srg2 $srg2 $srg1 \
-                           $nu1 $nu2 $lat_dummy]]
+# Dummies between the groups of the slave row, so that the gate stubs of the
+# master nodes never run beside those of the slave outputs or the clocks.
+lappend rows [list n [list $lat_dummy $sck1 $sck2 $sck2 $sck1 $lat_dummy $sin1 $sin2 $sin2 $sin1 $lat_dummy \
+                           $srg1 $srg2 $srg2 $srg1 $lat_dummy $nu1 $nu2 $lat_dummy]]
 lappend rows [list n [concat [list $rdm] $latch_load [list $rdm $rds] $slave_load [list $rds]]]
 lappend rows [list n [list $dummy_n $trg $trg $trg $trg $tin $tsl $tsl $tsl $tin $trg $trg $trg $trg $dummy_n]]
 
@@ -390,7 +394,7 @@ proc part_tracks {terminals direction} {
     lassign [part_order [part_nets $terminals $direction]] nets shields
     set fences {}
     foreach net $nets {
-        if {$net in $shields && $net ne "vssa"} {
+        if {[string match shield_* $net]} {
             lappend fences $count
             incr count
             continue
@@ -408,44 +412,43 @@ proc part_tracks {terminals direction} {
     return [list $count $slots $fences]
 }
 
-# The slave outputs swing fully after every decision, so wherever they share
-# a channel part they get a band of their own, fenced by vssa tracks, with
-# the master and latch input nets below it and the rest above. A master node
-# then sees qp and qn alike and the balance of the neutralising devices holds.
-set master_nets {l_mp l_mn dp dn}
+# The latch inputs, the master nodes and the slave outputs each get a band of
+# their own in a channel part, in that order and fenced by vssa tracks, with
+# the other nets above. A master node then sees qp and qn alike and the
+# balance of the neutralising devices holds, and dp and dn see the same
+# neighbours.
+set input_nets  {dp dn}
+set master_nets {l_mp l_mn}
 set slave_nets  {qp qn}
 
 proc part_order {nets} {
-    set slave {}
-    set master {}
-    set rest {}
+    set groups [list $::input_nets $::master_nets $::slave_nets]
+    set bands [lrepeat 4 {}]
     foreach net $nets {
-        if {$net in $::slave_nets} {
-            lappend slave $net
-        } elseif {$net in $::master_nets} {
-            lappend master $net
-        } elseif {$net ne "vssa"} {
-            lappend rest $net
+        if {$net eq "vssa"} { continue }
+        set band 3
+        foreach group $groups index {0 1 2} {
+            if {$net in $group} { set band $index }
         }
+        lset bands $band [concat [lindex $bands $band] [list $net]]
     }
-    if {$slave eq {}} { return [list $nets {}] }
+    if {[lindex $bands 0] eq {} && [lindex $bands 1] eq {} && [lindex $bands 2] eq {}} {
+        return [list $nets {}]
+    }
     set order {}
     set shields {}
-    set below [concat $master [expr {$master eq {} ? $rest : {}}]]
-    set above [expr {$master eq {} ? {} : $rest}]
-    if {$below ne {}} {
-        lappend order {*}$below
-        lappend shields [expr {"vssa" in $nets ? "vssa" : "shield_below"}]
-        lappend order [lindex $shields end]
+    set ground [expr {"vssa" in $nets}]
+    foreach band $bands {
+        if {$band eq {}} { continue }
+        if {$order ne {}} {
+            set fence [expr {$ground ? "vssa" : "shield_[llength $shields]"}]
+            set ground 0
+            lappend shields $fence
+            lappend order $fence
+        }
+        lappend order {*}$band
     }
-    lappend order {*}$slave
-    if {$above ne {}} {
-        lappend shields shield_above
-        lappend order shield_above
-        lappend order {*}$above
-    } elseif {"vssa" in $nets && "vssa" ni $order} {
-        lappend order vssa
-    }
+    if {$ground} { lappend order vssa }
     return [list $order $shields]
 }
 
@@ -560,37 +563,48 @@ proc column_free {x y1 y2 {net {}}} {
     return 1
 }
 
-# A slave output trunk keeps a column clear of every master or latch input
-# trunk beside it, and that column takes a vssa shield.
+# A slave output or latch bias trunk keeps a column clear of every master or
+# latch input trunk beside it, for a guard column. The latch bias runs the
+# height of the core and takes the latch tail kicks.
+set latch_bias {ib7}
+
 proc apart {net other} {
-    expr {($net in $::slave_nets && $other in $::master_nets)
-          || ($net in $::master_nets && $other in $::slave_nets)}
+    set quiet [concat $::input_nets $::master_nets]
+    set noisy [concat $::slave_nets $::latch_bias]
+    expr {($net in $noisy && $other in $quiet) || ($net in $quiet && $other in $noisy)}
 }
 
-proc add_shields {net x y1 y2} {
-    foreach column $::columns {
-        lassign $column other z1 z2 owner
-        if {![apart $net $owner] || abs(abs($other - $x) - 2 * $::trunk_pitch) > 1e-6} { continue }
-        set low [expr {max($y1, $z1)}]
-        set high [expr {min($y2, $z2)}]
-        if {$low >= $high} { continue }
-        set ties {}
-        foreach y $::ground_tracks {
-            if {$y > $low - 0.2 && $y < $high + 0.2} { lappend ties $y }
-        }
-        if {$ties eq {}} { continue }
-        set low [expr {min($low, [lindex $ties 0] - 0.2)}]
-        set high [expr {max($high, [lindex $ties end] + 0.2)}]
-        set middle [expr {($x + $other) / 2.0}]
-        if {![column_free $middle $low $high]} { continue }
-        lappend ::columns [list $middle $low $high vssa]
-        lappend ::shields [list $middle $low $high $ties]
-    }
-}
-
+# Guard columns of vssa on both sides of every master and latch input trunk,
+# in pieces wherever the column is free, each tied to the vssa tracks it crosses.
 proc net_range {net} {
     set ys [dict get $::spans $net]
     return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {max([tcl::mathfunc::max {*}$ys], [tcl::mathfunc::min {*}$ys] + 1.0) + 0.2}]]
+}
+
+proc add_guards {} {
+    dict for {net x} $::trunks {
+        if {$net ni [concat $::input_nets $::master_nets]} { continue }
+        lassign [net_range $net] y1 y2
+        foreach side {-1 1} {
+            set column [expr {$x + $side * $::trunk_pitch}]
+            set run {}
+            foreach tie [concat $::ground_tracks {{}}] {
+                if {$tie ne {} && ($tie < $y1 - 0.5 || $tie > $y2 + 0.5)} { continue }
+                if {$tie ne {} && $run ne {} && [column_free $column [lindex $run end] [expr {$tie + 0.2}]]} {
+                    lappend run $tie
+                    continue
+                }
+                if {[llength $run] > 1} {
+                    set bottom [expr {[lindex $run 0] - 0.2}]
+                    set top [expr {[lindex $run end] + 0.2}]
+                    lappend ::columns [list $column $bottom $top vssa]
+                    lappend ::shields [list $column $bottom $top $run]
+                }
+                set run {}
+                if {$tie ne {} && [column_free $column [expr {$tie - 0.2}] [expr {$tie + 0.2}]]} { set run [list $tie] }
+            }
+        }
+    }
 }
 
 set centroid {}
@@ -636,15 +650,15 @@ dict for {net ys} $spans {
         if {abs(2 * $x) < $trunk_pitch && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { continue }
         if {[column_free [expr {-$x}] $z1 $z2 $mate]} { break }
     }
-    add_shields $net $x $y1 $y2
     lappend columns [list $x $y1 $y2 $net]
     dict set trunks $net $x
     if {$mate ne {}} {
-        add_shields $mate [expr {-$x}] $z1 $z2
         lappend columns [list [expr {-$x}] $z1 $z2 $mate]
         dict set trunks $mate [expr {-$x}]
     }
 }
+
+add_guards
 
 # track extents, with the trunk and, for supplies, both spines
 set extents {}
