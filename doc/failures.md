@@ -269,3 +269,37 @@ differential net sit either side of the axis, and the amplifier loads are turned
 latch row. A net of the B path also shares the track level of its A twin, and the two halves of a differential net
 get tracks of one length. The wiring is now 19.0 fF against 18.3 fF on `dp` and `dn`, 25.2 fF against 24.7 fF on
 `pan` and `pbn`, and `core` decides correctly at the three corners on the extracted core.
+
+## 36 Slave outputs coupled to the master on one side in the core layout
+
+On the extracted core the flip point after a leading strobe and after a lagging one differed by -1.27 ps
+(`block_core`, typical, the routing of entry 35), in the sense that repeats the previous decision, against -0.05 ps
+on the schematic (`block_core`, typical, `--schematic`). The trunks of `qp` and `qn` ran 0.5 um beside those of the
+master nodes for about 38 um, and their tracks shared channel parts with them, so each master node coupled mostly
+to the slave output that follows it: 3.96 fF from `l_mp` to `qp` against 0.32 fF to `qn`, and 3.55 fF from `l_mn`
+to `qn` against 1.88 fF to `qp`. That adds 5.3 fF of positive feedback to the balance that the neutralising
+devices of entry 27 set. The latch inputs were uneven too (4.06 against 2.43 fF from the amplifier's B tail, 2.16
+against 1.22 fF from `ib7`).
+
+The layout now gives the latch inputs, the master nodes and the slave outputs a band of their own in every channel
+part, fenced by vssa tracks. The master and input trunks have a vssa guard column on both sides, and the slave
+output and latch bias trunks keep clear of them. The amplifier pairs are interleaved about a middle dummy, so that
+each output strip borders each tail equally often, and dummies split the groups of the slave row. The coupling
+after the change is listed below (extracted core, commit 136790f).
+
+| Pair                  | Before (fF) | After (fF)  |
+|-----------------------|-------------|-------------|
+| `l_mp` to `qp`/`qn`   | 3.96 / 0.32 | 0.51 / 0.33 |
+| `l_mn` to `qn`/`qp`   | 3.55 / 1.88 | 0.39 / 0.50 |
+| B tail to `dn`/`dp`   | 4.06 / 2.43 | 3.14 / 3.06 |
+| A tail to `dn`/`dp`   | 2.88 / 2.97 | 2.42 / 2.39 |
+| `ib7` to `dp`/`dn`    | 2.16 / 1.22 | 0.44 / 0.41 |
+| `clkn`/`clkp` to `qn` | 0.89 / 0.14 | 0.18 / 0.19 |
+
+DRC and LVS pass. `block_core` now shows +0.94 ps (4.1 mV) at typical, +1.27 ps (5.7 mV) at the slow corner and
++0.75 ps (3.2 mV) at the fast corner, in the sense that reverses the previous decision, with no decision error at
+any of them. This is not fixed. With the slave coupling in balance, the extracted core still
+differs from the schematic by about 1 ps, and the runs so far give about 0.4 ps for every fF of positive feedback
+left between slave and master (+0.75 ps with 0.40 fF, +0.94 ps with 0.06 fF). The conversion slope is 4.4 mV/ps
+on the extracted core against 7.3 mV/ps on the schematic, so every input-referred millivolt weighs 1.6 times as
+much in picoseconds. The remaining cause has not been traced.
