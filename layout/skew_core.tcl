@@ -257,7 +257,9 @@ proc polarity_rows {p inp inn flip outp outn ib} {
 }
 
 # conversion amplifier pairs and tails; the clock driver is the same with
-# its a pair at rest on the common-mode node
+# its a pair at rest on the common-mode node. The pairs are in that order,
+# split by a dummy, so that every output strip borders each tail as often as
+# the other output does and the four pairs share one centroid.
 proc amplifier_rows {p ap an bp bn outp outn ib l} {
     set dummy [nmos 1 $l 1 vssa vssa vssa]
     set a1 [nmos 5 $l 1 $outn $ap ${p}ta]
@@ -267,7 +269,7 @@ proc amplifier_rows {p ap an bp bn outp outn ib l} {
     set ta [nmos 4 0.3 1 ${p}ta $ib vssa]
     set tb [nmos 4 0.3 1 ${p}tb $ib vssa]
     dict set rows bias  [list [nmos 4 0.3 1 $ib $ib vssa] [nmos 1 0.15 1 $ib pd vssa]]
-    dict set rows pairs [list $dummy $a1 $a2 $a2 $a1 $b1 $b2 $b2 $b1 $dummy]
+    dict set rows pairs [list $dummy $a1 $b1 $b2 $a2 $dummy $a2 $b2 $b1 $a1 $dummy]
     dict set rows tails [list $ta $tb $tb $ta $ta $tb $tb $ta $ta $tb $tb $ta]
     return $rows
 }
@@ -349,8 +351,10 @@ lappend rows [list n [mirrored [dict get $twin pairs] [dict get $tvc pairs] [dic
 lappend rows [list n [mirrored [dict get $twin loads] [dict get $tvc loads] [dict get $clk loads]]]
 lappend rows [list n [concat $half_rg [list $lat_dummy $in1 $in2 $in2 $in1 $lat_dummy] $half_rg]]
 lappend rows [list n [concat [list $lat_dummy] $twin_load [list $lat_dummy $lat_dummy] $clock_load [list $lat_dummy]]]
-lappend rows [list n [list $lat_dummy $sck1 $sck2 $sck2 $sck1 $sin1 $sin2 $sin2 $sin1 $srg1 $srg2 $srg2 $srg1 \
-                           $nu1 $nu2 $lat_dummy]]
+# Dummies between the groups of the slave row, so that the gate stubs of the
+# master nodes never run beside those of the slave outputs or the clocks.
+lappend rows [list n [list $lat_dummy $sck1 $sck2 $sck2 $sck1 $lat_dummy $sin1 $sin2 $sin2 $sin1 $lat_dummy \
+                           $srg1 $srg2 $srg2 $srg1 $lat_dummy $nu1 $nu2 $lat_dummy]]
 lappend rows [list n [concat [list $rdm] $latch_load [list $rdm $rds] $slave_load [list $rds]]]
 lappend rows [list n [list $dummy_n $trg $trg $trg $trg $tin $tsl $tsl $tsl $tin $trg $trg $trg $trg $dummy_n]]
 
@@ -387,7 +391,14 @@ proc part_tracks {terminals direction} {
     }
     set slots {}
     set count 0
-    foreach net [part_nets $terminals $direction] {
+    lassign [part_order [part_nets $terminals $direction]] nets shields
+    set fences {}
+    foreach net $nets {
+        if {[string match shield_* $net]} {
+            lappend fences $count
+            incr count
+            continue
+        }
         set mate [twin $net]
         if {$mate ne {} && [dict exists $slots $mate]
                 && [lindex [dict get $extent $mate] 1] < -$::axis_clear
@@ -398,7 +409,47 @@ proc part_tracks {terminals direction} {
             incr count
         }
     }
-    return [list $count $slots]
+    return [list $count $slots $fences]
+}
+
+# The latch inputs, the master nodes and the slave outputs each get a band of
+# their own in a channel part, in that order and fenced by vssa tracks, with
+# the other nets above. A master node then sees qp and qn alike and the
+# balance of the neutralising devices holds, and dp and dn see the same
+# neighbours.
+set input_nets  {dp dn}
+set master_nets {l_mp l_mn}
+set slave_nets  {qp qn}
+
+proc part_order {nets} {
+    set groups [list $::input_nets $::master_nets $::slave_nets]
+    set bands [lrepeat 4 {}]
+    foreach net $nets {
+        if {$net eq "vssa"} { continue }
+        set band 3
+        foreach group $groups index {0 1 2} {
+            if {$net in $group} { set band $index }
+        }
+        lset bands $band [concat [lindex $bands $band] [list $net]]
+    }
+    if {[lindex $bands 0] eq {} && [lindex $bands 1] eq {} && [lindex $bands 2] eq {}} {
+        return [list $nets {}]
+    }
+    set order {}
+    set shields {}
+    set ground [expr {"vssa" in $nets}]
+    foreach band $bands {
+        if {$band eq {}} { continue }
+        if {$order ne {}} {
+            set fence [expr {$ground ? "vssa" : "shield_[llength $shields]"}]
+            set ground 0
+            lappend shields $fence
+            lappend order $fence
+        }
+        lappend order {*}$band
+    }
+    if {$ground} { lappend order vssa }
+    return [list $order $shields]
 }
 
 proc part_nets {terminals direction} {
@@ -416,6 +467,7 @@ proc part_nets {terminals direction} {
 
 set y 0
 set tracks {}
+set fence_tracks {}
 set stubs {}
 set ties {}
 set left_edge 0
@@ -436,10 +488,11 @@ foreach row $rows {
     }
 
     # upper part of the channel below: gate tracks
-    lassign [part_tracks $probe down] index slots
+    lassign [part_tracks $probe down] index slots fences
     dict for {net slot} $slots {
         dict set tracks $part $net [expr {$y + $slot * $track_pitch}]
     }
+    foreach slot $fences { lappend fence_tracks [expr {$y + $slot * $track_pitch}] }
     set down_part $part
     incr part
     set y [expr {$y + $index * $track_pitch + 0.4}]
@@ -465,10 +518,11 @@ foreach row $rows {
 
     # lower part of the channel above: strip tracks
     set y [expr {$ring_y2 + 0.5}]
-    lassign [part_tracks $terminals up] index slots
+    lassign [part_tracks $terminals up] index slots fences
     dict for {net slot} $slots {
         dict set tracks $part $net [expr {$y + $slot * $track_pitch}]
     }
+    foreach slot $fences { lappend fence_tracks [expr {$y + $slot * $track_pitch}] }
     set y [expr {$y + max(0, $index - 1) * $track_pitch + $part_gap}]
     incr part
 }
@@ -500,17 +554,57 @@ foreach tie $ties {
 # Each trunk starts at the centre of its stubs and moves out a column at a
 # time until it is clear. A net of the B path takes the mirror image of its
 # A twin, and the two halves of a differential net sit either side of the axis.
-proc column_free {x y1 y2} {
+proc column_free {x y1 y2 {net {}}} {
     foreach column $::columns {
-        lassign $column other z1 z2
-        if {abs($other - $x) < $::trunk_pitch - 1e-6 && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { return 0 }
+        lassign $column other z1 z2 owner
+        set clear [expr {[apart $net $owner] ? 2 * $::trunk_pitch : $::trunk_pitch}]
+        if {abs($other - $x) < $clear - 1e-6 && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { return 0 }
     }
     return 1
 }
 
+# A slave output or latch bias trunk keeps a column clear of every master or
+# latch input trunk beside it, for a guard column. The latch bias runs the
+# height of the core and takes the latch tail kicks.
+set latch_bias {ib7}
+
+proc apart {net other} {
+    set quiet [concat $::input_nets $::master_nets]
+    set noisy [concat $::slave_nets $::latch_bias]
+    expr {($net in $noisy && $other in $quiet) || ($net in $quiet && $other in $noisy)}
+}
+
+# Guard columns of vssa on both sides of every master and latch input trunk,
+# in pieces wherever the column is free, each tied to the vssa tracks it crosses.
 proc net_range {net} {
     set ys [dict get $::spans $net]
     return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {max([tcl::mathfunc::max {*}$ys], [tcl::mathfunc::min {*}$ys] + 1.0) + 0.2}]]
+}
+
+proc add_guards {} {
+    dict for {net x} $::trunks {
+        if {$net ni [concat $::input_nets $::master_nets]} { continue }
+        lassign [net_range $net] y1 y2
+        foreach side {-1 1} {
+            set column [expr {$x + $side * $::trunk_pitch}]
+            set run {}
+            foreach tie [concat $::ground_tracks {{}}] {
+                if {$tie ne {} && ($tie < $y1 - 0.5 || $tie > $y2 + 0.5)} { continue }
+                if {$tie ne {} && $run ne {} && [column_free $column [lindex $run end] [expr {$tie + 0.2}]]} {
+                    lappend run $tie
+                    continue
+                }
+                if {[llength $run] > 1} {
+                    set bottom [expr {[lindex $run 0] - 0.2}]
+                    set top [expr {[lindex $run end] + 0.2}]
+                    lappend ::columns [list $column $bottom $top vssa]
+                    lappend ::shields [list $column $bottom $top $run]
+                }
+                set run {}
+                if {$tie ne {} && [column_free $column [expr {$tie - 0.2}] [expr {$tie + 0.2}]]} { set run [list $tie] }
+            }
+        }
+    }
 }
 
 set centroid {}
@@ -521,6 +615,12 @@ dict for {key xs} $reach {
 
 set trunks {}
 set columns {}
+set shields {}
+set ground_tracks $fence_tracks
+dict for {part nets} $tracks {
+    if {[dict exists $nets vssa]} { lappend ground_tracks [dict get $nets vssa] }
+}
+set ground_tracks [lsort -real $ground_tracks]
 set supply_x [expr {min($left_edge, -$right_edge) - 1.0}]
 dict for {net ys} $spans {
     if {([llength $ys] < 2 && $net ni $ports) || [dict exists $trunks $net]} { continue }
@@ -543,20 +643,22 @@ dict for {net ys} $spans {
     set start [expr {round($start / 0.05) * 0.05}]
     for {set step 0} {1} {incr step} {
         set x [expr {$start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * $trunk_pitch}]
-        if {![column_free $x $y1 $y2]} { continue }
+        if {![column_free $x $y1 $y2 $net]} { continue }
         if {$mate eq {}} { break }
         if {$x > -$trunk_pitch / 2.0 + 1e-6} { continue }
         lassign [net_range $mate] z1 z2
         if {abs(2 * $x) < $trunk_pitch && $z1 < $y2 + 0.6 && $y1 < $z2 + 0.6} { continue }
-        if {[column_free [expr {-$x}] $z1 $z2]} { break }
+        if {[column_free [expr {-$x}] $z1 $z2 $mate]} { break }
     }
-    lappend columns [list $x $y1 $y2]
+    lappend columns [list $x $y1 $y2 $net]
     dict set trunks $net $x
     if {$mate ne {}} {
-        lappend columns [list [expr {-$x}] $z1 $z2]
+        lappend columns [list [expr {-$x}] $z1 $z2 $mate]
         dict set trunks $mate [expr {-$x}]
     }
 }
+
+add_guards
 
 # track extents, with the trunk and, for supplies, both spines
 set extents {}
@@ -629,7 +731,21 @@ foreach tie $ties {
     rect metal2 $right [expr {$ty - 0.15}] [expr {-$trunk}] [expr {$ty + 0.15}]
 }
 
+# fence tracks and shield columns, tied to vssa at every crossing
+set spine [dict get $trunks vssa]
+foreach y $fence_tracks {
+    via2 $spine $y
+    via2 [expr {-$spine}] $y
+    rect metal2 $spine [expr {$y - 0.15}] [expr {-$spine}] [expr {$y + 0.15}]
+}
+
 set half [expr {$trunk_width / 2.0}]
+foreach shield $shields {
+    lassign $shield x y1 y2 ties
+    rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    foreach y $ties { via2 $x $y }
+}
+
 dict for {net trunk} $trunks {
     lassign [net_range $net] y1 y2
     rect metal3 [expr {$trunk - $half}] $y1 [expr {$trunk + $half}] $y2
