@@ -141,22 +141,25 @@ def kit_cell(name):
     return found[0] + "\n"
 
 
-def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=None):
+def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=None, solve_only=False):
     """One transient of the detector.
 
     ripple is None or (mvpp, mhz, degrees, reference): the ripple has that phase at the reference time of
     this transient. A transient from the operating point fades the ripple in over 2 ns from 0.5 ns, so the
     operating point is solved at vdd itself; one from a warm-up state continues the warm-up's ripple.
+    solve_only writes an operating-point deck in place of the transient, which saves its node voltages in
+    op.ic; a warm-up with that file as its state starts from them.
     """
     netlist_text = Path(netlist).read_text()
     master_p, master_n = core_node(netlist_text, "xlat.mp"), core_node(netlist_text, "xlat.mn")
     clock_p, clock_n = core_node(netlist_text, "clkp"), core_node(netlist_text, "clkn")
+    core = [] if re.search(r"(?im)^\.subckt\s+skew_core\b", netlist_text) else [f'.include "{ROOT}/cells/skew_core.spice"']
     lines = [
         "skew search warm-up" if pattern.warmup else "skew search transient",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{capture}"',
-        f'.include "{ROOT}/cells/skew_core.spice"',
+        *core,
         f'.include "{ROOT}/cells/measureskew.spice"',
         f'.include "{ROOT}/benches/harness.inc"',
         "vssa vssa 0 0",
@@ -190,6 +193,10 @@ def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=
         lines.append(f".nodeset v({master_p})={{vdd}} v({master_n})={{vdd-0.45}} v(xdut.qp)={{vdd}} v(xdut.qn)={{vdd-0.45}}")
     if RELTOL:
         lines.append(f".option reltol={RELTOL}")
+
+    if solve_only:
+        lines += [".control", "op", "wrnodev op.ic", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
 
     if pattern.warmup:
         lines += [f".tran {MAX_STEP_PS:g}p {pattern.stop * 1e12 + 100:.1f}p", f".save v({master_p})", ".control",
@@ -257,6 +264,16 @@ class Simulator:
         self.capture = self.folder / "capture.spice"
         self.capture.write_text(kit_cell(CAPTURE_CELL))
 
+    @staticmethod
+    def run(place, text):
+        (place / "run.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (place / "run.log").write_text(log)
+        if done.returncode != 0:
+            raise RunFailed(f"ngspice exited with {done.returncode} in {place}")
+        return log
+
     def __call__(self, pattern, ripple=None, aggressors=True):
         self.count += 1
         place = self.folder / f"run{self.count:03d}"
@@ -264,12 +281,21 @@ class Simulator:
         if pattern.snapshot and not self.state:
             raise RunFailed("a transient from a warm-up state came before any warm-up")
         state = None if pattern.warmup else self.state
-        (place / "run.sp").write_text(deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors, state))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        (place / "run.log").write_text(text)
-        if done.returncode != 0:
-            raise RunFailed(f"ngspice exited with {done.returncode} in {place}")
+        text = self.run(place, deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors, state))
+
+        # The transient's own operating point can fail where a plain .op converges in source stepping (the
+        # extracted core at the slow corner), so the warm-up is then run again from that solution.
+        if pattern.warmup and check_op.failure(text):
+            solved = place / "op"
+            solved.mkdir(exist_ok=True)
+            check_log(self.run(solved, deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors,
+                                            solve_only=True)))
+            if not (solved / "op.ic").is_file():
+                raise RunFailed(f"the operating point in {solved} wrote no node voltages")
+            text = self.run(place, deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors,
+                                        solved / "op.ic"))
+            print(f"run {self.count}: the transient's operating point failed, so the warm-up starts from the "
+                  f"solution of a separate .op", file=self.log, flush=True)
         check_log(text)
         if pattern.warmup:
             if not (place / "state.ic").is_file():

@@ -243,6 +243,39 @@ def test_solved_operating_point_passes(tmp_path):
     skew_search.check_log(log.read_text())
 
 
+def fake_ngspice(op_log):
+    """Stands in for ngspice: a warm-up from the nodeset fails its operating point, an .op deck logs op_log."""
+    def run(place, text):
+        (place / "run.sp").write_text(text)
+        if "wrnodev op.ic" in text:
+            if "completed" in op_log:
+                (place / "op.ic").write_text(".ic v(vdda) = 1.8\n")
+            return op_log
+        if ".nodeset" in text:
+            return "Warning: source stepping failed\nNote: Transient op started\n"
+        (place / "state.ic").write_text(".ic v(vdda) = 1.8\n")
+        return "Note: Starting transient\n"
+    return run
+
+
+def test_warm_up_whose_operating_point_fails_starts_from_a_separate_op(tmp_path, monkeypatch):
+    monkeypatch.setattr(skew_search, "kit_cell", lambda name: "")
+    monkeypatch.setattr(skew_search.Simulator, "run", staticmethod(fake_ngspice("Note: Source stepping completed\n")))
+    simulate = skew_search.Simulator(tmp_path, NETLIST, "header.spice", io.StringIO())
+    assert simulate(skew_search.Pattern(1, [60.0] * 4, [], warmup=True)) == []
+    warm = (tmp_path / "run001" / "run.sp").read_text()
+    assert f'.include "{tmp_path / "run001" / "op" / "op.ic"}"' in warm and ".nodeset" not in warm
+    assert simulate.state == tmp_path / "run001" / "state.ic"
+
+
+def test_warm_up_fails_when_the_separate_op_fails_too(tmp_path, monkeypatch):
+    monkeypatch.setattr(skew_search, "kit_cell", lambda name: "")
+    monkeypatch.setattr(skew_search.Simulator, "run", staticmethod(fake_ngspice("Warning: source stepping failed\n")))
+    simulate = skew_search.Simulator(tmp_path, NETLIST, "header.spice", io.StringIO())
+    with pytest.raises(skew_search.RunFailed, match="operating point failed"):
+        simulate(skew_search.Pattern(1, [60.0] * 4, [], warmup=True))
+
+
 def test_missing_log_fails(tmp_path):
     done = subprocess.run([sys.executable, str(BENCHES / "check_op.py"), str(tmp_path / "run.log")], capture_output=True, text=True)
     assert done.returncode == 1
