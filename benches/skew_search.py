@@ -47,7 +47,7 @@ SAMPLE_SPAN_PS = 12.0          # its first trials stand this far apart, centred 
 SAMPLE_TOLERANCE_PS = 2.1      # its search ends on a bracket this wide, and the zero is interpolated inside
 SAMPLE_STEP_PS = 2.0           # its second row of trials stands this far apart about the expected zero
 RIPPLE_TOLERANCE_PS = 0.2      # bracket width at which a search of the ripple bench ends
-MAX_RUNS = 12                  # transients for one search, the two window ends included
+MAX_RUNS = 16                  # transients for one search, the two window ends included
 READ_AFTER = 0.50e-9           # slave output read this long after the latch clock crosses
 STOP_AFTER = 1.00e-9           # transient ends this long after the last DQS edge read
 MAX_STEP_PS = float(os.environ.get("SKEW_SEARCH_STEP_PS", "25"))   # transient step cap
@@ -370,8 +370,13 @@ class Search:
         (low, f_low, _), (high, f_high, _) = bracket
         # Close to the flip point the figure can still carry the latch's kickback, so its zero may sit a
         # little past the flip point. A run whose figure disagrees with its decision lies in that strip:
-        # the next trial steps across it, and a bracket of a few tolerances is halved.
+        # the next trial steps across it, and a bracket of a few tolerances is halved. A wider strip (up to
+        # 0.6 ps at the slow corner on the extracted core) shows a second disagreeing run, and from then on
+        # the bracket is halved on the decisions alone.
         skew, figure, lead = self.points[-1]
+        disagreeing = [point for point in self.points if not self.agrees(point)]
+        if len(disagreeing) > 1:
+            return (low + high) / 2
         if not self.agrees(self.points[-1]):
             slope = self.slope or self.measured_slope() or -1e-3
             step = 0.9 * self.tolerance if abs(figure / slope) < self.tolerance else 2 * abs(figure / slope)

@@ -93,13 +93,14 @@ def test_offset_reports_how_far_the_flip_point_still_moves(drift):
     assert figures["settle_ps"] == pytest.approx(10 * drift, abs=0.01)
 
 
-@pytest.mark.parametrize("figure_offset", [0.04, -0.04])
-def test_offset_follows_the_decisions_where_the_figure_disagrees(figure_offset):
-    # the figure's zero sits 0.04 ps off the flip point, as the latch's kickback leaves it at the slow corner
+@pytest.mark.parametrize("figure_offset, runs", [(0.04, 9), (-0.04, 9), (0.6, 14), (-0.6, 14)])
+def test_offset_follows_the_decisions_where_the_figure_disagrees(figure_offset, runs):
+    # the figure's zero sits off the flip point, as the latch's kickback leaves it at the slow corner:
+    # 0.04 ps on the schematic, up to 0.6 ps on the extracted core
     figures = skew_search.offset_bench(stand_in([-2.9, -2.9], figure_offset=figure_offset), 1, sample=False,
                                        log=io.StringIO())
     assert figures["after_lag_ps"] == pytest.approx(-2.9, abs=skew_search.TOLERANCE_PS)
-    assert figures["runs"] <= 9
+    assert figures["runs"] <= runs
 
 
 @pytest.mark.parametrize("centre, worst", [(0.5, 1.35), (-0.5, -1.35)])
