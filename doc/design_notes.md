@@ -382,8 +382,14 @@ reached 95% of its high level, which is continuous and carries the sign of the d
 0.5 ns after the clock crossing, which is the decision. A secant step finds a bracket and regula falsi (Illinois
 variant) closes it to 0.05 ps. Where the figure disagrees with the decision (within about 0.05 ps of the flip point
 at the slow corner, where the regeneration is slow), the search steps across that strip and then halves the
-bracket. A mismatch sample tries four skews a transient and ends on a bracket of 2.1 ps, inside which the figure is
-interpolated.
+bracket. On the extracted core at the slow corner that strip is up to 0.6 ps wide, so once two runs of a search
+have disagreed, the bracket is halved on the decisions alone; a search may take 16 transients. A mismatch sample
+tries four skews a transient and ends on a bracket of 2.1 ps, inside which the figure is interpolated.
+
+On the extracted core at the slow corner, out-of-phase, the warm-up transient's own operating point failed in gmin
+and source stepping, while a plain `.op` of the same deck converged in source stepping. A warm-up whose operating
+point fails is therefore run again from the node voltages of a separate `.op` (written with `wrnodev` and read as
+`.ic`); if that `.op` fails too, the search fails.
 
 The warm-up matters out-of-phase. The attenuator answers a downward first step from the operating point with a tail
 of about 4 mV that decays over about 10 ns, and an upward step hardly at all (a front-end transient of attenuators,
@@ -402,8 +408,7 @@ search wherever it matters.
 
 The step cap of the search transients is 25 ps. One search transient at typical, re-run by hand with caps of 2, 10,
 25 and 50 ps, moved the figure by less than 0.01 ps of skew (the circuits of the last landing, 2026-12-20). The check
-that the issue of this work asks for, each search with a 2 ps cap and reltol 1e-5 (`make accuracy`), was not run
-in this session.
+of each search with a 2 ps cap and reltol 1e-5 (`make accuracy`) has not been run.
 
 ## 9 Crossed corners
 The locked corners pair slow process with low supply, cold and high RC, and fast process with high supply, hot and
