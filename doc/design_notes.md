@@ -373,7 +373,7 @@ overstates the load of the real polarity cell, where one of the two has its tail
 
 The `offset` and `ripple` benches are command benches (`benches/skew_search.py`) that run their own ngspice
 transients on the netlist that signoff hands them. Each search transient starts from the state that a warm-up
-transient writes with `wrnodev`: 16 strobes for `offset`, 6 for a mismatch sample and for `ripple`, whose quiet and
+transient writes with `wrnodev`: 16 strobes for `offset`, 3 for a mismatch sample and 6 for `ripple`, whose quiet and
 rippled searches warm up alike. The warm-up starts from an operating point with every pin at its low level and the
 latch outputs pointed at one decision, because an operating point with the pins at vdd/2 failed in gmin and
 source stepping on some converter sizes. A search transient then holds a history strobe at +60 or -60 ps ahead of
@@ -385,6 +385,11 @@ at the slow corner, where the regeneration is slow), the search steps across tha
 bracket. On the extracted core at the slow corner that strip is up to 0.6 ps wide, so once two runs of a search
 have disagreed, the bracket is halved on the decisions alone; a search may take 16 transients. A mismatch sample
 tries four skews a transient and ends on a bracket of 2.1 ps, inside which the figure is interpolated.
+
+A mismatch sample's warm-up was cut from 6 to 3 strobes, because what a short warm-up leaves unsettled is the
+attenuators' common tail, which moves every sample alike and so the mean and not the spread. Samples 1 to 4 at
+typical, out-of-phase, on the extracted core moved by -0.13, +0.02, -0.02 and -0.19 ps against 6 strobes (sigma of
+the four 3.34 against 3.43 ps; run folders `w3` and `w6`, 2026-12-20), and each sample took about half the time.
 
 On the extracted core at the slow corner, out-of-phase, the warm-up transient's own operating point failed in gmin
 and source stepping, while a plain `.op` of the same deck converged in source stepping. A warm-up whose operating
