@@ -72,12 +72,13 @@ xrsn9  dsn   vssa  vssa sky130_fd_pr__res_high_po w=1.41 l=16.3
 xmcp  outp  ncas  fp    vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
 xmcn  outn  ncas  fn    vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
 
-* Loads, 1 kohm for 0.38 V swing, the same drop at full current as before
-* the sinks were doubled. They carry 210 uA at the crossing, so each
-* percent between them is about 1.9 ps, and they are drawn at four times
-* the minimum width.
-xrlp  vdda  outp  vssa sky130_fd_pr__res_high_po w=5.64 l=16.1
-xrln  vdda  outn  vssa sky130_fd_pr__res_high_po w=5.64 l=16.1
+* Loads, 2 kohm, so the converter has a gain of about 1.9 and every stage
+* after it is referred through 1.9 mV/ps instead of 1.1 (typical). The output
+* pole moves only from 1.0 to 0.7 GHz, because the folding node shares it.
+* The common mode is 1.13 V at the slow corner. Drawn at 1.3 times the area
+* of the 1 kohm loads for matching.
+xrlp  vdda  outp  vssa sky130_fd_pr__res_high_po w=4.6 l=26.3
+xrln  vdda  outn  vssa sky130_fd_pr__res_high_po w=4.6 l=26.3
 
 cw_outp outp vssa 5f
 cw_outn outn vssa 5f
