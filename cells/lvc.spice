@@ -19,19 +19,24 @@
 * on vdda, the gate-to-well capacitance of an off device put supply ripple on
 * the attenuator output, and more so on a high input than a low one.
 
-* shared-source pair, 78 uA tail, about 4 uA/um at the crossing
-xmpia fn    in    csa   csa  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmpra fp    vref  csa   csa  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Both pairs are twice the width they had at the same currents, so their
+* offset is 1/sqrt(2) of what it was (they set most of the converter's share
+* of the offset sigma). This doubles the input capacitance to 51 fF, and the
+* attenuator's C2 is smaller by the difference.
+
+* shared-source pair, 78 uA tail, about 2 uA/um at the crossing
+xmpia fn    in    csa   csa  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmpra fp    vref  csa   csa  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmta  csa   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* Feeds the common source from the input, 16 fF. It sets the out-of-phase
-* balance: 25 fF gave -2.1, -4.1 and -1.3 ps (typical, slow, fast) in steady
-* state, 18 fF -0.4, -0.7 and -0.7 ps, and 14 fF +0.8, +1.4 and -0.2 ps.
-xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+* Feeds the common source from the input, 17 fF. It sets the out-of-phase
+* balance: with the wider pairs 32 fF gave -5.6, -9.3 and -2.1 ps (typical,
+* slow, fast) and 13 fF +1.3, +3.2 and +1.4 ps.
+xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94
 
 * degenerated pair, split 149 uA tails, 1.4 kohm between the sources
-xmpib fn    in    sb1   sb1  sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmprb fp    vref  sb2   sb2  sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmpib fn    in    sb1   sb1  sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmprb fp    vref  sb2   sb2  sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xmtb1 sb1   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=38 l=0.5 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16
 xmtb2 sb2   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=38 l=0.5 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16
 xrdeg sb1   sb2   vssa sky130_fd_pr__res_high_po w=2.82 l=12
@@ -72,13 +77,12 @@ xrsn9  dsn   vssa  vssa sky130_fd_pr__res_high_po w=1.41 l=16.3
 xmcp  outp  ncas  fp    vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
 xmcn  outn  ncas  fn    vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
 
-* Loads, 2 kohm, so the converter has a gain of about 1.9 and every stage
-* after it is referred through 1.9 mV/ps instead of 1.1 (typical). The output
-* pole moves only from 1.0 to 0.7 GHz, because the folding node shares it.
-* The common mode is 1.13 V at the slow corner. Drawn at 1.3 times the area
-* of the 1 kohm loads for matching.
-xrlp  vdda  outp  vssa sky130_fd_pr__res_high_po w=4.6 l=26.3
-xrln  vdda  outn  vssa sky130_fd_pr__res_high_po w=4.6 l=26.3
+* Loads, 1 kohm for 0.38 V swing, the same drop at full current as before
+* the sinks were doubled. They carry 210 uA at the crossing, so each
+* percent between them is about 1.9 ps, and they are drawn at four times
+* the minimum width.
+xrlp  vdda  outp  vssa sky130_fd_pr__res_high_po w=5.64 l=16.1
+xrln  vdda  outn  vssa sky130_fd_pr__res_high_po w=5.64 l=16.1
 
 cw_outp outp vssa 5f
 cw_outn outn vssa 5f
