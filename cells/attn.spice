@@ -12,7 +12,8 @@ xr1b  mid   out   vssa sky130_fd_pr__res_high_po w=0.69 l=67.7
 xr2   out   foot  vssa sky130_fd_pr__res_high_po w=0.69 l=72.9
 
 * compensation, C2 includes the selected multiplexer path and lvc input
-* (51 fF at the crossing)
+* C2 was cut for a 51 fF converter input, which is 44 fF with the final
+* balance capacitor, so it sits about 7 fF (3%) under compensation.
 xc1   pin   out   sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xc2   out   vssa  sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 

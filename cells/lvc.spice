@@ -21,8 +21,8 @@
 
 * Both pairs are twice the width they had at the same currents, so their
 * offset is 1/sqrt(2) of what it was (they set most of the converter's share
-* of the offset sigma). This doubles the input capacitance to 51 fF, and the
-* attenuator's C2 is smaller by the difference.
+* of the offset sigma). The input capacitance rises from 27 to 44 fF, and
+* the attenuator's C2 is smaller for it.
 
 * shared-source pair, 78 uA tail, about 2 uA/um at the crossing
 xmpia fn    in    csa   csa  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -369,6 +369,97 @@ its bias line at 40 uA (`block_lvc`, every corner). At the slow corner with 40 u
 1.26 and 1.03 mV/ps (typical, slow, fast), the delay from multiplexer to converter output about 160 ps, and the front
 end rise against fall -1.77, -2.93 and -1.70 ps. Both quads of each input are biased on in that estimate, which
 overstates the load of the real polarity cell, where one of the two has its tail switched off.
+### 7.5 Third attempt
+
+The clean-clone run of commit `8b52e7c` gave 7.95 ps in-phase and 7.20 ps out-of-phase (datasheet, section 4). The
+core cells (`polarity`, `tvc_amp`, `clock_driver`, `cml_latch`, `skew_core`) were being drawn, so this attempt
+changed only the converter, the bias, the attenuator and the multiplexer, and kept every topology. Each sigma below
+is the sample standard deviation of the 30 seeded samples that `signoff sim` prints (`offset` at typical,
+`--samples 30`), checked against the samples' own figures. Run folders are under `build/runs`.
+
+The first step raised the converter loads from 1 to 2 kohm, which doubles the converter's DC gain (0.99 to 1.92 at
+typical, in a hand DC sweep of the converter alone loaded by two polarity quads), so that every stage after it would
+be referred through a steeper edge. The output pole moved only from 1.0 to 0.7 GHz, because the folding node shares
+it. The same step made the bias outputs of the two converter lines (`ib0`, `ib1`) 41/0.5 um instead of 8/0.25 um,
+ten times the area, with W set for the unit's current at typical (+11% at slow, -11% at fast). The next table gives
+its figures, commit `645fd7b`.
+
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| Converter output slope, rising (mV/ps), 1 kohm loads | 1.14 | 1.24 | 1.02 | `block_lvc`, `sigma_lvc0` |
+| Converter output slope, rising (mV/ps), 2 kohm loads | 1.93 | 2.18 | 1.68 | `block_lvc`, `sigma_lvc1` |
+| Front end rise against fall, 2 kohm loads (ps) | -6.30 | -8.19 | -5.53 | `block_lvc`, `sigma_lvc1` |
+| `offset`, in-phase (ps) | 0.33 | 0.28 | 0.40 | `sigma_sys1` |
+| `offset`, out-of-phase (ps) | 1.03 | 2.48 | -2.13 | `sigma_sys1` |
+| Offset sigma, in-phase, 29 of 30 samples (ps) | 7.99 | | | `sigma_step1_f0` |
+
+The in-phase sigma did not move, and sample 10 gave no figure, because at -5.88 ps the search read lead after the
+lagging history strobe and lag on the next strobe at the same skew. The out-of-phase samples were not run on this
+step.
+
+To find where the spread comes from, the offset search of samples 1, 2 and 27 of that run was repeated with the PDK
+mismatch switched off (`.param mismatch_factor=0`) inside every cell but the ones named. The other draws stay as
+they were, because the mismatch terms are still evaluated, and each rerun with all cells on gave the sample's own
+figure again (19.08 ps for sample 27). The next table gives the flip points (in-phase, typical, commit `645fd7b`,
+hand runs of `benches/skew_search.py offset` on the sample headers). The nominal flip point is +0.33 ps and is part
+of every figure.
+
+| Mismatch on in | Sample 1 (ps) | Sample 2 (ps) | Sample 27 (ps) |
+|---|---|---|---|
+| Every cell | 10.81 | -13.46 | 19.08 |
+| Front end and bias (core off) | 1.08 | -7.71 | 12.76 |
+| Core only | 8.29 | -5.65 | 5.65 |
+| `lvc` only | 1.51 | -5.66 | 10.01 |
+| `bias` only | -0.86 | -0.35 | 2.80 |
+| `attn` only | 0.33 | -0.39 | 0.35 |
+| `tg_mux8` only | 0.20 | 0.05 | 0.11 |
+| `polarity` only | -0.08 | -2.03 | 0.77 |
+| `tvc_amp` only | 1.30 | -0.80 | 3.97 |
+| `clock_driver` only | 0.08 | -0.48 | 0.19 |
+| `cml_latch` only | 7.53 | -0.65 | 0.99 |
+
+The front end and the core add almost linearly. The converter is the largest single cell, and the core gives several
+ps in every one of the three samples. The latch alone gives 7.2 ps in sample 1, which the sensitivity of its input
+pair (0.27 ps/mV, section 7.3) would explain only with 27 mV, over five times that pair's sigma, so it is not an
+offset at the latch input that a steeper converter edge would divide. The core's slopes are set by its own tail
+currents and node capacitances, and the higher converter gain left its share as it was.
+
+The second step therefore put the loads back at 1 kohm, kept the bias outputs of the first step, and made both
+converter pairs twice as wide at the same currents (20/0.15 um and 64/0.15 um), which cuts their offset by
+1/sqrt(2). The converter input capacitance at the crossing went from 27.4 to 51.0 fF with a 32 fF balance capacitor
+(`benches/budget/lvc_dc.sp`, typical), and the attenuator's C2 was made smaller by the difference (8.6 to 7.9 um
+square). With the final 17 fF capacitor the input is 43.6 fF, so C2 now sits about 7 fF (3%) under compensation. The
+warm-up settling of `offset` stayed within -0.10 ps at every corner with it (`settle_ps`, `sigma_sys4`), and C2 of
+8.1 um square would restore the compensation (not run). The out-of-phase balance was then set again with the
+capacitor from the input to the shared source, as the next table shows (`offset`, out-of-phase).
+
+| Balance capacitor | Typical (ps) | Slow (ps) | Fast (ps) | Run |
+|---|---|---|---|---|
+| 32 fF | -5.64 | -9.34 | -2.11 | `sigma_sys2_f1` |
+| 13 fF | +1.30 | +3.18 | +1.35 | `sigma_sys3_f1` |
+| 17 fF | -0.30 | +0.51 | +0.68 | `sigma_sys4` |
+
+The design now in `cells/` is that of the second step with 17 fF, commit `17bdef7`. The next table gives its
+figures.
+
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| `offset`, in-phase (ps) | 0.22 | 0.17 | 0.34 | `sigma_sys4` |
+| `offset`, out-of-phase (ps) | -0.30 | 0.51 | 0.68 | `sigma_sys4` |
+| Offset sigma, in-phase, 30 samples (ps) | 6.50 | | | `sigma_step2_f0` |
+| Offset sigma, out-of-phase, 30 samples (ps) | 6.06 | | | `sigma_step2_f1` |
+
+The in-phase samples of the two steps share their draws (a correlation of 0.96 over the 29 samples that both gave),
+and over those 29 the sigma went from 7.99 to 6.57 ps. The row is still missed: 6.50 ps in-phase and 6.06 ps
+out-of-phase against 4 ps, from 7.95 and 7.20 ps at the start of this attempt.
+
+The decomposition shows what is left. In the three samples the core alone gives 8.3, -5.7 and 5.7 ps, the core cells
+cannot change while they are drawn, and no change outside the core has moved the core's share. Meeting 4 ps
+therefore needs the matching of the latch and of the conversion amplifier improved in the core itself, and a
+30-sample run with mismatch only in the core (not run in this attempt) to set how far. On the front end, the
+converter pairs can shrink again only at the cost of input capacitance, which the attenuator's C2 can absorb until
+it reaches zero, about 130 fF more.
+
 ## 8 Flip-point searches
 
 The `offset` and `ripple` benches are command benches (`benches/skew_search.py`) that run their own ngspice

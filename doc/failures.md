@@ -258,3 +258,18 @@ With the converter resized for matching, its 25 fF capacitor from the input to t
 the bench of entry 26's transient. In steady state the out-of-phase flip point was -2.09, -4.11 and -1.34 ps
 (typical, slow, fast; `offset`, 2026-12-20). The same runs with 18 fF gave -0.38, -0.74 and -0.65 ps, and with
 14 fF +0.82, +1.42 and -0.23 ps, so the capacitor is now 16 fF, between them.
+
+## 35 Offset sigma, third attempt
+
+The clean-clone run of commit `8b52e7c` gave 7.95 ps in-phase and 7.20 ps out-of-phase against 4 ps. The budget of
+the design notes (section 7) put more than half of it after the converter, which had a gain near 1. Converter loads
+of 2 kohm doubled that gain, so the stages after it saw 1.9 mV/ps instead of 1.1 mV/ps (`block_lvc`, typical), but
+the in-phase sigma stayed at 7.99 ps, and one sample gave no figure because the search read both decisions at one
+skew. Re-running three samples with the mismatch switched off cell by cell showed why: the converter is the largest
+single cell, and the core's share comes from its own dynamics (the latch alone gave 7.2 ps in one sample), which the
+converter's gain does not divide. The loads went back to 1 kohm, the converter pairs were made twice as wide at the
+same currents, the converter bias outputs ten times the area, the attenuator's C2 smaller for the added input
+capacitance, and the balance capacitor 17 fF. The sigma is now 6.50 ps in-phase and 6.06 ps out-of-phase (30 samples
+each at typical), the systematic offset 0.68 ps at worst, and the row is still missed. Meeting it needs the core's
+matching improved, which these blocks cannot do. The design notes (section 7.5) give each step
+with its run.
