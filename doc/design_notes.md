@@ -449,6 +449,22 @@ figures.
 | Offset sigma, in-phase, 30 samples (ps) | 6.50 | | | `sigma_step2_f0` |
 | Offset sigma, out-of-phase, 30 samples (ps) | 6.06 | | | `sigma_step2_f1` |
 
+The other rows were run again on commit `17bdef7`, at the corners that the next table names, against the clean-clone
+run of commit `8b52e7c`. Every one still meets its limit. The wake-up after a -5 ps strobe is 2 to 7.5 ns later and
+the active current 0.09 mA higher. Rows and corners that the table does not name were not run, among them timing
+noise, `function`, `duty`, the lane change and the power-down current at the fast corner.
+
+| Row | Limit | `8b52e7c` | Now | Corners run | Run |
+|---|---|---|---|---|---|
+| Systematic skew offset, worst | 3 ps | 0.46 ps | 0.68 ps (fast, out-of-phase) | all three, both modes | `sigma_sys4` |
+| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | 0 | all three | `sigma_polarity` |
+| Offset shift under ripple, in-phase | 1 ps | 0.22 ps | 0.18 ps | slow | `sigma_ripple_f0` |
+| Offset shift under ripple, out-of-phase | 1 ps | 0.90 ps | 0.91 ps | slow | `sigma_ripple_f1` |
+| Power-down release to only correct decisions, +5 and -5 ps | 150 ns | 11.5, 101.5 ns | 13.95, 108.95 ns | slow | `sigma_wakeup` |
+| Power-down release, typical and fast, +5 and -5 ps | 150 ns | 6.5, 79.0 ns and 1.5, 61.5 ns | 6.45, 83.95 ns and 1.45, 63.95 ns | typical, fast | `sigma_wakeup_tf` |
+| Bias start-up | 150 ns | 122.1 ns | 115.4 ns | slow | `sigma_startup` |
+| Active supply current | 6 mA | 5.85 mA | 5.94 mA | typical | `sigma_current` |
+
 The in-phase samples of the two steps share their draws (a correlation of 0.96 over the 29 samples that both gave),
 and over those 29 the sigma went from 7.99 to 6.57 ps. The row is still missed: 6.50 ps in-phase and 6.06 ps
 out-of-phase against 4 ps, from 7.95 and 7.20 ps at the start of this attempt.
