@@ -372,10 +372,11 @@ overstates the load of the real polarity cell, where one of the two has its tail
 ### 7.5 Third attempt
 
 The clean-clone run of commit `8b52e7c` gave 7.95 ps in-phase and 7.20 ps out-of-phase (datasheet, section 4). The
-core cells (`polarity`, `tvc_amp`, `clock_driver`, `cml_latch`, `skew_core`) were being drawn, so this attempt
-changed only the converter, the bias, the attenuator and the multiplexer, and kept every topology. Each sigma below
-is the sample standard deviation of the 30 seeded samples that `signoff sim` prints (`offset` at typical,
-`--samples 30`), checked against the samples' own figures. Run folders are under `build/runs`.
+core cells (`polarity`, `tvc_amp`, `clock_driver`, `cml_latch`, `skew_core`) were being drawn, so this attempt was
+limited to the converter, the bias, the attenuator and the multiplexer (left as it was), and kept every topology.
+Each sigma below is the sample standard deviation of the 30 seeded samples that `signoff sim` prints (`offset` at
+typical, `--samples 30`), checked against the samples' own figures. Where a sample gave no figure, `signoff sim`
+prints no sigma, and the figure is computed from the samples that gave one. Run folders are under `build/runs`.
 
 The first step raised the converter loads from 1 to 2 kohm, which doubles the converter's DC gain (0.99 to 1.92 at
 typical, in a hand DC sweep of the converter alone loaded by two polarity quads), so that every stage after it would
