@@ -19,19 +19,24 @@
 * on vdda, the gate-to-well capacitance of an off device put supply ripple on
 * the attenuator output, and more so on a high input than a low one.
 
-* shared-source pair, 78 uA tail, about 4 uA/um at the crossing
-xmpia fn    in    csa   csa  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmpra fp    vref  csa   csa  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Both pairs are twice the width they had at the same currents, so their
+* offset is 1/sqrt(2) of what it was (they set most of the converter's share
+* of the offset sigma). The input capacitance rises from 27 to 44 fF, and
+* the attenuator's C2 is smaller for it.
+
+* shared-source pair, 78 uA tail, about 2 uA/um at the crossing
+xmpia fn    in    csa   csa  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmpra fp    vref  csa   csa  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmta  csa   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* Feeds the common source from the input, 16 fF. It sets the out-of-phase
-* balance: 25 fF gave -2.1, -4.1 and -1.3 ps (typical, slow, fast) in steady
-* state, 18 fF -0.4, -0.7 and -0.7 ps, and 14 fF +0.8, +1.4 and -0.2 ps.
-xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+* Feeds the common source from the input, 17 fF. It sets the out-of-phase
+* balance: with the wider pairs 32 fF gave -5.6, -9.3 and -2.1 ps (typical,
+* slow, fast) and 13 fF +1.3, +3.2 and +1.4 ps.
+xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94
 
 * degenerated pair, split 149 uA tails, 1.4 kohm between the sources
-xmpib fn    in    sb1   sb1  sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmprb fp    vref  sb2   sb2  sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmpib fn    in    sb1   sb1  sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmprb fp    vref  sb2   sb2  sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xmtb1 sb1   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=38 l=0.5 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16
 xmtb2 sb2   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=38 l=0.5 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16
 xrdeg sb1   sb2   vssa sky130_fd_pr__res_high_po w=2.82 l=12
