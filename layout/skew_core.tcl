@@ -412,27 +412,31 @@ proc part_tracks {terminals direction} {
     return [list $count $slots $fences]
 }
 
-# The latch inputs, the master nodes and the slave outputs each get a band of
-# their own in a channel part, in that order and fenced by vssa tracks, with
-# the other nets above. A master node then sees qp and qn alike and the
-# balance of the neutralising devices holds, and dp and dn see the same
-# neighbours.
+# The polarity source nodes, the latch inputs, the master nodes and the slave
+# outputs each get a band of their own in a channel part, in that order and
+# fenced by vssa tracks, with the other nets above. The source nodes swing
+# with the input, so a track beside one polarity output only would put a
+# differential error on that output in one mode. A master node sees qp and qn
+# alike and the balance of the neutralising devices holds, and dp and dn see
+# the same neighbours.
+set source_nets {a_tail a_sd a_sx b_tail b_sd b_sx}
 set input_nets  {dp dn}
 set master_nets {l_mp l_mn}
 set slave_nets  {qp qn}
 
 proc part_order {nets} {
-    set groups [list $::input_nets $::master_nets $::slave_nets]
-    set bands [lrepeat 4 {}]
+    set groups [list $::source_nets $::input_nets $::master_nets $::slave_nets]
+    set other [llength $groups]
+    set bands [lrepeat [expr {$other + 1}] {}]
     foreach net $nets {
         if {$net eq "vssa"} { continue }
-        set band 3
-        foreach group $groups index {0 1 2} {
+        set band $other
+        foreach group $groups index [lsearch -all $groups *] {
             if {$net in $group} { set band $index }
         }
         lset bands $band [concat [lindex $bands $band] [list $net]]
     }
-    if {[lindex $bands 0] eq {} && [lindex $bands 1] eq {} && [lindex $bands 2] eq {}} {
+    if {[concat {*}[lrange $bands 0 end-1]] eq {}} {
         return [list $nets {}]
     }
     set order {}
@@ -607,6 +611,32 @@ proc add_guards {} {
     }
 }
 
+# A source node trunk of a polarity cell runs over the quad row, so it
+# starts in a gap between a unit gated by one input and a unit gated by the
+# other, nearest its centre first and the outer one of a near tie. Over the
+# middle of the row it would see two units of one input only.
+set polarity_inputs {a_ {ap an} b_ {bp bn}}
+
+proc gate_gaps {net start} {
+    if {$net ni $::source_nets} { return {} }
+    set inputs [dict get $::polarity_inputs [string range $net 0 1]]
+    set gates {}
+    foreach stub $::stubs {
+        lassign $stub part x ty other
+        if {$other in $inputs} { lappend gates [list $x $other] }
+    }
+    set gates [lsort -real -index 0 $gates]
+    set gaps {}
+    foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
+        if {[lindex $left 1] eq [lindex $right 1]} { continue }
+        set x [expr {([lindex $left 0] + [lindex $right 0]) / 2.0}]
+        lappend gaps [list [expr {round(abs($x - $start) * 10)}] [expr {-abs($x)}] $x]
+    }
+    set order {}
+    foreach gap [lsort -integer -index 0 [lsort -real -index 1 $gaps]] { lappend order [lindex $gap 2] }
+    return $order
+}
+
 set centroid {}
 dict for {key xs} $reach {
     lassign $key part net
@@ -637,12 +667,21 @@ dict for {net ys} $spans {
         dict set trunks $net $x
         continue
     }
+    # A polarity input trunk starts at the outer end of its track, away from
+    # the source node trunks that cross the track.
     set xs [dict get $centroid $net]
     set start [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    if {$net in [concat {*}[dict values $polarity_inputs]]} { set start [tcl::mathfunc::min {*}$xs] }
     if {$mate ne {}} { set start [expr {min($start, -$trunk_pitch / 2.0)}] }
     set start [expr {round($start / 0.05) * 0.05}]
+    set gaps [gate_gaps $net $start]
     for {set step 0} {1} {incr step} {
-        set x [expr {$start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * $trunk_pitch}]
+        if {$step < [llength $gaps]} {
+            set x [lindex $gaps $step]
+        } else {
+            set next [expr {$step - [llength $gaps]}]
+            set x [expr {$start + ($next % 2 ? -1 : 1) * (($next + 1) / 2) * $trunk_pitch}]
+        }
         if {![column_free $x $y1 $y2 $net]} { continue }
         if {$mate eq {}} { break }
         if {$x > -$trunk_pitch / 2.0 + 1e-6} { continue }
