@@ -316,3 +316,65 @@ differs from the schematic by about 1 ps, and the runs so far give about 0.4 ps 
 left between slave and master (+0.75 ps with 0.40 fF, +0.94 ps with 0.06 fF). The conversion slope is 4.4 mV/ps
 on the extracted core against 7.3 mV/ps on the schematic, so every input-referred millivolt weighs 1.6 times as
 much in picoseconds. The remaining cause has not been traced.
+
+## 38 Polarity source nodes coupled to one output in the core layout
+
+On the extracted core the out-of-phase flip point of the detector moved by about +1 to +2 ps against the schematic,
+while the in-phase one hardly moved. Above the quad row of each polarity cell, the track of the crossed source node
+`sx` ran beside the `pan` track for about 14 um, so `sx` coupled 5.20 fF to `pan` against 3.94 fF to `pap` (5.21
+against 3.94 fF in polarity B, extracted core, commit 7827b7c). The source node follows the input during each
+transition, and the crossed half carries the tail current only out-of-phase, so the imbalance puts a differential
+error on the polarity output in that mode alone. The trunk of the direct source node `sd` ran over the middle of
+the quad row, between the two units of `xmq4`, whose gates are both on `an`, and coupled 0.93 fF to `an` against
+0.73 fF to `ap`.
+
+The source nodes and tails of the polarity cells now have a band of their own in every channel part, fenced from
+the other nets by the vssa track. Each source trunk sits over a gap between a unit gated by `ap` and one gated by
+`an` (`sd` between `xmq3` and `xmq4` on the outer side, `sx` over the mirror-image gap), and the input trunks
+start at the outer ends of their tracks. Polarity B stays the mirror image of polarity A, and the area is
+unchanged. The coupling before and after the change is listed below (extracted core, commits 7827b7c and
+91fb1ee).
+
+| Pair                          | Before (fF)   | After (fF)    |
+|-------------------------------|---------------|---------------|
+| A `sx` to `pan`/`pap`         | 5.20 / 3.94   | 3.94 / 3.96   |
+| A `sd` to `pan`/`pap`         | 3.76 / 3.74   | 3.77 / 3.75   |
+| B `sx` to `pbn`/`pbp`         | 5.21 / 3.94   | 3.95 / 3.96   |
+| B `sd` to `pbn`/`pbp`         | 3.76 / 3.74   | 3.77 / 3.75   |
+| A `sd` to `an`/`ap`           | 0.93 / 0.73   | 0.82 / 0.78   |
+| A `sx` to `an`/`ap`           | 0.76 / 0.79   | 0.83 / 0.75   |
+| B `sd` to `bn`/`bp`           | 0.93 / 0.72   | 0.82 / 0.77   |
+| B `sx` to `bn`/`bp`           | 0.76 / 0.79   | 0.82 / 0.75   |
+| `pan`/`pap`, total            | 27.95 / 28.40 | 28.14 / 28.26 |
+| `pbn`/`pbp`, total            | 27.80 / 28.58 | 27.99 / 28.44 |
+
+The latch pairs of entry 37 are unchanged to 0.01 fF. DRC and LVS pass, `core` decides correctly at +5 and -5 ps
+in both modes at the three corners, and the planted fault is still caught by LVS. `block_core` at typical gives
++0.94 ps of hysteresis, as before the change.
+
+The change moves the out-of-phase flip point far less than the imbalance suggested. The whole-detector `offset`
+at typical, out-of-phase and without mismatch samples, gives 1.63 ps before the change (commit 7827b7c) and
+1.49 ps after it (commit 91fb1ee), against 0.17 ps on the schematic. Most of the out-of-phase shift of the
+extracted core therefore has another cause, which has not been traced.
+
+## 39 A narrower neutraliser raises the core hysteresis
+
+The hysteresis of entry 37 is in the sense that reverses the previous decision, which would point to neutralising
+devices that over-cancel on the extracted core. Narrower ones make it worse. The next table gives `block_core` at
+typical on the extracted core of commit 91fb1ee for each width of `xnu1` and `xnu2` (drawn and schematic alike).
+Every run made no decision error.
+
+| Width (um) | After a lagging strobe (ps) | After a leading strobe (ps) | `hysteresis_ps` |
+|------------|-----------------------------|-----------------------------|-----------------|
+| 1          | +0.12                       | +1.43                       | +1.31           |
+| 1.5        | +0.21                       | +1.34                       | +1.13           |
+| 2          | +0.30                       | +1.24                       | +0.94           |
+| 3          | +0.49                       | +1.05                       | +0.56           |
+| 4          | +0.63                       | +0.87                       | +0.23           |
+
+The hysteresis falls by about 0.36 ps for every micrometre of width. At 4 um the extracted core meets 0.3 ps at
+typical, but the schematic core then shows -1.08 ps (`block_core`, typical, `--schematic`) against -0.05 ps at
+2 um, the over-cancellation that entry 27 found on `block_latch`. Even then the extracted core gives +0.61 ps at
+the slow corner (-0.09 ps at the fast corner, no decision error at either). The devices stay at 2 um. The
+reversing hysteresis of the extracted core comes from something that the neutraliser only offsets, and it is not
+fixed.
