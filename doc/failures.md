@@ -319,7 +319,7 @@ much in picoseconds. The remaining cause has not been traced.
 
 ## 38 Polarity source nodes coupled to one output in the core layout
 
-On the extracted core the out-of-phase flip point of the detector moved by about +1 to +2 ps against the schematic,
+On the extracted core the out-of-phase flip point of the detector moved by about +1.5 ps against the schematic,
 while the in-phase one hardly moved. Above the quad row of each polarity cell, the track of the crossed source node
 `sx` ran beside the `pan` track for about 14 um, so `sx` coupled 5.20 fF to `pan` against 3.94 fF to `pap` (5.21
 against 3.94 fF in polarity B, extracted core, commit 7827b7c). The source node follows the input during each
@@ -348,9 +348,9 @@ unchanged. The coupling before and after the change is listed below (extracted c
 | `pan`/`pap`, total            | 27.95 / 28.40 | 28.14 / 28.26 |
 | `pbn`/`pbp`, total            | 27.80 / 28.58 | 27.99 / 28.44 |
 
-The latch pairs of entry 37 are unchanged to 0.01 fF. DRC and LVS pass, `core` decides correctly at +5 and -5 ps
-in both modes at the three corners, and the planted fault is still caught by LVS. `block_core` at typical gives
-+0.94 ps of hysteresis, as before the change.
+The latch pairs of entry 37 are unchanged to 0.01 fF. On commit 91fb1ee DRC and LVS pass, `core` decides correctly
+at +5 and -5 ps in both modes at the three corners, and the planted fault is still caught by LVS. `block_core` at
+typical gives +0.94 ps of hysteresis, as before the change.
 
 The change moves the out-of-phase flip point far less than the imbalance suggested. The whole-detector `offset`
 at typical, out-of-phase and without mismatch samples, gives 1.63 ps before the change (commit 7827b7c) and
