@@ -53,10 +53,11 @@ xrsn     vdda   qn     vssa          sky130_fd_pr__res_high_po w=1.41 l=14
 * Miller neutralization. When the slave follows a new decision, its output
 * swing couples back through the input pair's gate-drain overlap and pulls
 * the master towards the previous decision. Each master output also gets the
-* overlap of the opposite slave output, through an off device of half the
-* input width with source and drain joined (its two overlaps match one).
-xnu1     qp     mp     qp     vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnu2     qn     mn     qn     vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overlap of the opposite slave output, through an off device with source and
+* drain joined. Its width is set on the extracted core, where 2 um left
+* +0.9 ps of decision memory at typical and 4 um +0.2 ps (block_core).
+xnu1     qp     mp     qp     vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xnu2     qn     mn     qn     vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * clkp gate load, evens out the unequal slave clock pair
 xckl     vssa   clkp   vssa   vssa  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16

@@ -354,7 +354,7 @@ lappend rows [list n [concat [list $lat_dummy] $twin_load [list $lat_dummy $lat_
 # Dummies between the groups of the slave row, so that the gate stubs of the
 # master nodes never run beside those of the slave outputs or the clocks.
 lappend rows [list n [list $lat_dummy $sck1 $sck2 $sck2 $sck1 $lat_dummy $sin1 $sin2 $sin2 $sin1 $lat_dummy \
-                           $srg1 $srg2 $srg2 $srg1 $lat_dummy $nu1 $nu2 $lat_dummy]]
+                           $srg1 $srg2 $srg2 $srg1 $lat_dummy $nu1 $nu2 $nu2 $nu1 $lat_dummy]]
 lappend rows [list n [concat [list $rdm] $latch_load [list $rdm $rds] $slave_load [list $rds]]]
 lappend rows [list n [list $dummy_n $trg $trg $trg $trg $tin $tsl $tsl $tsl $tin $trg $trg $trg $trg $dummy_n]]
 

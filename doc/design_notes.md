@@ -698,3 +698,34 @@ each crossed corner, summed over its runs, from the run folders.
 
 The eight block benches took 221, 215 and 221 s at typical, slow and fast. A `polarity` run took 34 to 76 s, and the
 two commands of `make crossed` took 15 minutes with two processes.
+
+## 10 Core layout
+
+`skew_core` is drawn by one Magic script, `layout/skew_core.tcl`, from the PDK's own device generators (`make gds`
+writes `build/gds/skew_core.gds` in a few seconds). Devices stand in rows, each net of a row has its own horizontal
+track in metal2, and vertical trunks in metal3 join the rows. The A path is drawn on the left and the B path on the
+right as its mirror image, so polarity A and B, and the clock driver and its twin, are mirrored about one axis, and
+every net of the B path takes the track level of its A twin. Matched groups are split into equal units and placed
+about a common centroid with dummies at the row ends: the polarity quads, the amplifier and clock driver pairs
+(interleaved about a middle dummy, so that each output strip borders each tail equally often), their tails, and
+the latch's input, regeneration, clock, slave and neutralising pairs. Load resistor pairs are interleaved with
+dummy resistors at the ends. Every NMOS row has a substrate tap ring and the PMOS row an n-well ring, and every port
+is labelled on metal3. Devices at L = 0.15 um are single-finger units, because the generator puts every other gate
+contact of a multi-finger device on the far side, where the track scheme cannot reach it.
+
+The core measures 12,097 um2 (`signoff run signoff/skew_core.toml`, 2026-12-20). Every row of the detector now
+simulates its extracted netlist (capacitance only), and the core's wire estimates were removed from the cells.
+The picture below is made by `layout/png.py`.
+
+![skew_core layout](skew_core_layout.png)
+
+Three rounds of routing were needed, because the extracted core showed couplings that the schematic estimates did
+not have (design failures, entries 35, 37 and 39). The last round gave the latch inputs, the master nodes, the
+slave outputs and each polarity cell's source nodes a band of tracks of their own, fenced by vssa tracks, so that
+each of them couples alike to both halves of every differential net it passes (within 0.1 fF on the source nodes
+and within 0.2 fF on the master nodes).
+
+The wiring lowers the conversion slope at the latch input from 7.3 to 4.4 mV/ps at typical (`block_core`), because
+the amplifier outputs carry 19 to 22 fF of wire. The extracted core also shows more decision memory at the slow
+corner than the schematic did (3 ps with the neutralising devices of 2 um, `offset` out-of-phase), so those devices
+are now 8 um (design failures, entry 41).
