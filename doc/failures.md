@@ -393,3 +393,19 @@ typical, but the schematic core then shows -1.08 ps (`block_core`, typical, `--s
 the slow corner (-0.09 ps at the fast corner, no decision error at either). The devices stay at 2 um. The
 reversing hysteresis of the extracted core comes from something that the neutraliser only offsets, and it is not
 fixed.
+
+## 41 The search read the decision before the slave held it
+
+On the extracted core, the slow corner's flip point after a leading strobe and after a lagging one differed by about
+3 ps in both modes (`offset`, 2026-12-20, neutralising devices of 2 um), and the latch master figure disagreed with
+the decision over 4 to 10 mV. Widening the neutralising devices to 8 um turned typical and fast the other way
+(-1.0 and -1.6 ps) and left the slow corner at +3.1 ps. The search read the slave output 0.5 ns after the latch clock
+crossed, while the slave was still transparent. At the slow corner its input pair, a third of its clock current,
+had not yet overturned the held state by then, so the figure read was the previous decision more often than the one
+that the slave holds once the clock falls, which is the one that reaches `lead`. Read 1.6 ns after the crossing,
+with the slave holding, the same netlist gave no memory at the slow corner. The searches now read there and end
+2.2 ns after the last DQS edge. The neutralising devices were then set to 4 um, where `block_core` showed +0.23 ps
+at typical, and the converter's balance capacitor to a 3.25 um square (23 fF at typical), against the +1.6 to +3 ps
+by which the extracted core moved the out-of-phase balance. `offset` then gave 0.06 to 1.47 ps over the three
+corners and both modes, with the two histories 0.19 ps apart at typical, 0.69 ps at fast and 1.0 ps at slow
+(run folder `main_off8`, commit of this entry).
