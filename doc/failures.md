@@ -281,7 +281,9 @@ follow the MIM corner. Held at its cap-low value, the flip point is -1.86 ps, an
 held too, -1.23 ps. The rest comes with res high, most likely through the lower bias current. The proposed fix is a
 balance capacitor that follows the pair devices (a pfet_01v8 gate) or whose value moves only with the MIM area term,
 set again on `offset` out-of-phase at slow, fast and `ff_hot_high`. It is not fixed (measureskew design notes,
-section 9.3).
+section 9.3). With the extracted core and the 23 fF capacitor of entry 41 the flip point there is -4.81 ps
+out-of-phase and 0.96 ps in-phase (`offset` from `benches/crossed.toml`, run folder `main_xhh`, 2026-12-20), and the
+case stands on the list of open items.
 
 ## 37 Slave outputs coupled to the master on one side in the core layout
 
