@@ -186,3 +186,53 @@ the plan.
        still moves (``settle_ps``); the converter balance is set again in steady state (design failures,
        entry 26)
      - ``test_offset_reports_how_far_the_flip_point_still_moves``; ``offset`` row at every corner
+
+Findings from the extracted core
+================================
+
+Once ``skew_core`` was drawn and every row simulated its extracted netlist, the benches showed the cases below. They
+are listed as the tables above list theirs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The first routing put 49 fF on ``dp`` against 44 fF on ``dn``, and the core decided ``lead`` low at +5 and
+       -5 ps (design failures, entry 35)
+     - serious
+     - Mirrored tracks and trunks, each differential pair on tracks of one length
+     - ``core_polarity`` row on the extracted core at every corner
+   * - E2
+     - The slave outputs coupled to the master nodes on one side, 1.3 to 1.5 ps of decision memory (entry 37)
+     - serious
+     - Latch inputs, master nodes and slave outputs in bands of their own, fenced by vssa
+     - ``offset`` prints ``hysteresis_ps`` at every corner; ``block_core``
+   * - E3
+     - Polarity A's flip-side source node coupled 1.26 fF more to one output (entry 39)
+     - minor
+     - Source nodes in a band of their own, trunks at mirror positions
+     - ``offset`` row out-of-phase at every corner
+   * - E4
+     - The searches read the slave 0.5 ns after the clock edge, before it held, and saw 3 ps of memory at the slow
+       corner (entry 41)
+     - serious
+     - The decision is read 1.6 ns after the edge, once the slave holds; neutralising devices and balance capacitor
+       set again on the extracted core
+     - ``offset`` row at every corner, both modes
+   * - E5
+     - The warm-up transient's own operating point failed at the slow corner, where a plain ``.op`` converged
+     - serious
+     - The warm-up is run again from the node voltages of a separate ``.op``; the search fails if that fails too
+     - ``test_warm_up_whose_operating_point_fails_starts_from_a_separate_op``,
+       ``test_warm_up_fails_when_the_separate_op_fails_too``
+   * - E6
+     - The figure disagreed with the decision over up to 0.6 ps at the slow corner, so a search did not close
+     - serious
+     - After two disagreeing runs the bracket is halved on the decisions alone, within 16 runs
+     - ``test_offset_follows_the_decisions_where_the_figure_disagrees`` (0.6 ps cases)
