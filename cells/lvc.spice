@@ -33,8 +33,10 @@ xmta  csa   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5
 * with the wider pairs and the schematic core 32 fF gave -5.6, -9.3 and
 * -2.1 ps (typical, slow, fast) and 13 fF +1.3, +3.2 and +1.4 ps (nominal
 * values). The extracted core moved the balance by +1.6 to +3 ps, so the
-* square is 3.25 um (23 fF at typical) instead of 2.94 um.
-xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+* square is 3.18 um (22 fF at typical) instead of 2.94 um. 21 and 23 fF gave
+* 2.6 and 1.0 ps at the slow corner, and the ripple shift there was least
+* at 22 fF.
+xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 
 * degenerated pair, split 149 uA tails, 1.4 kohm between the sources
 xmpib fn    in    sb1   sb1  sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9

@@ -727,7 +727,7 @@ and within 0.2 fF on the master nodes).
 
 The wiring lowers the conversion slope at the latch input from 7.3 to 4.4 mV/ps at typical (`block_core`), because
 the amplifier outputs carry 19 to 22 fF of wire. On the extracted core the latch's neutralising devices are 4 um
-instead of 2 um, and the converter's balance capacitor is 23 fF instead of 19 fF, both set on the extracted core
-(design failures, entries 40 and 41). The extracted core also moved the out-of-phase flip point by +1.3 ps at
+instead of 2 um, and the converter's balance capacitor is 22 fF instead of 19 fF, both set on the extracted core
+(design failures, entries 40 to 42). The extracted core also moved the out-of-phase flip point by +1.3 ps at
 typical, of which the balance of the polarity cells' source nodes explained 0.13 ps (entry 39); the rest was not
 traced and is taken up by the balance capacitor.

@@ -411,3 +411,24 @@ at typical, and the converter's balance capacitor to a 3.25 um square (23 fF at 
 by which the extracted core moved the out-of-phase balance. `offset` then gave 0.06 to 1.47 ps over the three
 corners and both modes, with the two histories 0.19 ps apart at typical, 0.69 ps at fast and 1.0 ps at slow
 (run folder `main_off8`, commit of this entry).
+
+## 42 Supply ripple moves the extracted core's flip point more
+
+On the schematic core the largest shift of the flip point under 50 mV of ripple at 100 MHz was 0.90 ps, at the slow
+corner out-of-phase (clean-clone run of `8b52e7c`). The clean-clone run of the extracted core (commit `0b8ff82`,
+2026-12-20) gave 1.29 ps there, at 270 degrees, against 1 ps, with the five other cases between 0.13 and 0.72 ps.
+The converter's balance capacitor moves the out-of-phase flip point, so the same bench was run with 21 and 22 fF:
+1.22 and 1.15 ps (`ripple`, slow, out-of-phase, run folders `rip21` and `rip22`). The capacitor is now 22 fF, which
+also keeps `offset` at 1.54 ps or less at slow and fast out-of-phase (`off22`). The ripple row is missed on the
+extracted core and stands on the list of open items with its best figure. Its cause in the drawn core was not traced.
+
+## 43 The core bench drives the converters from 50 ohm
+
+The `core` bench feeds both level converters straight from 50 ohm sources at the attenuated level, without the
+attenuators and multiplexers that feed them in the detector. The converter's out-of-phase balance (its capacitor
+from the input to the common source, entry 34) is set for that front end, and with a 50 ohm source it moves the
+bench's flip point by about 10 ps over the corners. With the capacitor at 23 fF, 4 of 4 decisions at -5 ps
+out-of-phase were wrong at the fast corner (clean-clone run of `0b8ff82`); at 22 fF, 2 of 4 there; at 21 fF every
+decision at the fast corner was right and 4 of 4 at +5 ps were wrong at the slow corner (`core`, run folders
+`core21` and `core22`, 2026-12-20). The detector's `polarity` row, which drives the same converters through the
+real front end, is met on the extracted core at every corner. The core row stands on the list of open items.
