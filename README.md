@@ -21,39 +21,45 @@ Calibration/Verification Solution", MIT M.Eng. thesis, 2000, sections 4.2 and 4.
 
 ## 1 Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run` on both configurations)
-on a clean clone of commit `8b52e7c` on 2026-12-20, with an empty HOME, on 8 cores (35.6 minutes, 265 CPU minutes). Every figure is from
-the schematic netlists with junction areas and estimated wire loads; no block is drawn yet. The flip points are
-read in periodic steady state, after a warm-up transient (design notes, section 8). The run ended SIGNOFF OPEN on
-both configurations.
+Every figure below comes from one run of `.ci/run` (`make test`, which builds the core's GDS and runs `signoff run`
+on both configurations) on a clean clone of commit `41bdb3c` on 2026-12-20, with an empty HOME, on 8 cores
+(32.5 minutes, about 223 CPU minutes). `skew_core` is simulated from its extracted layout (capacitance only); the
+other blocks from their schematics with junction areas and estimated wire loads. The flip points are read in
+periodic steady state, after a warm-up transient (design notes, section 8). The run ended SIGNOFF OPEN on both
+configurations, and both planted faults were caught.
 
 | Row | Limit | Worst | Where | Range over corners and conditions | Status |
 |---|---|---|---|---|---|
-| Wrong decisions, lanes 0 and 7, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (schematic) |
-| Wrong decisions, lanes 0 and 7, both modes, 20 ps | 0 | 0 | every corner | 0 | met (schematic) |
-| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic) |
-| Systematic skew offset | 3 ps | 0.46 ps | fast, out-of-phase | 0.18 to 0.46 ps | met (schematic) |
-| Skew offset sigma, 30 samples | 4 ps | 7.95 ps | typical, in-phase | 7.20 to 7.95 ps | missed (schematic) |
-| Skew offset sigma, stretch | 2 ps | 7.95 ps | typical, in-phase | 7.20 to 7.95 ps | missed (stretch) |
-| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 0.90 ps | slow, out-of-phase | 0.02 to 0.90 ps | met (schematic) |
-| Timing noise, estimate from .noise | 0.5 ps rms | 1.22 ps rms | slow | 0.88 to 1.22 ps rms | missed (stretch) |
-| Power-down release to only correct decisions | 150 ns | 101.5 ns | slow, -5 ps | 1.5 to 101.5 ns | met (schematic) |
-| Bias start-up, release and supply ramps | 150 ns | 122.1 ns | slow | 73.8 to 122.1 ns | met (schematic) |
-| Active supply current, typical | 6 mA | 5.85 mA | typical | 5.85 mA | met (schematic) |
-| Power-down current, fast, 85 C, pins toggling | 5 uA | 1.04 uA | fast | 1.04 uA | met (schematic) |
-| Wrong decisions of the core alone, +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic), layout not drawn |
+| Wrong decisions, lanes 0 and 7, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (extracted core) |
+| Wrong decisions, lanes 0 and 7, both modes, 20 ps | 0 | 0 | every corner | 0 | met (extracted core) |
+| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (extracted core) |
+| Systematic skew offset | 3 ps | 1.54 ps | slow, out-of-phase | 0.39 to 1.54 ps | met (extracted core) |
+| Skew offset sigma, 30 samples | 4 ps | 7.43 ps | typical, in-phase | 6.70 to 7.43 ps | missed (extracted core), sample 2 in-phase gave no figure |
+| Skew offset sigma, stretch | 2 ps | 7.43 ps | typical, in-phase | 6.70 to 7.43 ps | missed (stretch) |
+| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 1.15 ps | slow, out-of-phase | 0.13 to 1.15 ps | missed (extracted core) |
+| Timing noise, estimate from .noise | 0.5 ps rms | 1.32 ps rms | slow | 0.86 to 1.32 ps rms | missed (stretch) |
+| Power-down release to only correct decisions | 150 ns | 109.0 ns | slow, -5 ps | 39.0 to 109.0 ns | met (extracted core) |
+| Bias start-up, release and supply ramps | 150 ns | 115.4 ns | slow | 82.7 to 115.4 ns | met (extracted core) |
+| Active supply current, typical | 6 mA | 5.93 mA | typical | 5.93 mA | met (extracted core) |
+| Power-down current, fast, 85 C, pins toggling | 5 uA | 1.04 uA | fast | 1.04 uA | met (extracted core) |
+| Wrong decisions of the core alone, +5 and -5 ps, both modes | 0 | 2 | fast, out-of-phase, -5 ps | 0 to 2 | missed (extracted core) |
 | Model against transistors | 1 ps | | | | not built |
 | Sequencer bench, reset, flow and slack | | | | | not built |
 
-In the same run the flip point after a leading strobe and after a lagging one differed by 0.05 to 0.30 ps
-(`hysteresis_ps`, largest at the fast corner), and moved by -0.09 to +0.01 ps over 25 ns after the warm-up
-(`settle_ps`). The function bench printed a latency from the DQS pin to `lead` of 664 ps (typical), 856 ps (slow)
-and 569 ps (fast). The planted fault (the DQS inputs of the conversion amplifier swapped) was caught by the `polarity` row. The full
-lane sweep (`make lanes`) was not run on this revision.
+The offset sigma is that of the printed samples (29 in-phase, because sample 2 failed its search with both
+decisions at one skew, and 30 out-of-phase), worked out from the run folder. The ripple row is missed at slow
+(1.15 ps) and fast (1.06 ps), out-of-phase, where the schematic core gave 0.90 ps; the core bench misses at the fast
+corner because it drives the converters straight from 50 ohm (design failures, entries 42 and 43). All three stand
+on `signoff/pending`. In the same run the flip point after a leading strobe and after a lagging one differed by
+-0.69 to +0.99 ps (`hysteresis_ps`), and moved by -0.17 to +0.05 ps over 25 ns after the warm-up (`settle_ps`). The
+function bench printed a latency from the DQS pin to `lead` of 897 ps (typical), 1149 ps (slow) and 779 ps (fast).
+The planted circuit fault (the DQ converter's outputs crossed) was caught by the `polarity` row and the planted
+layout fault (the gate wires of one amplifier pair crossed) by LVS. The core measures 12,097 um2 and passes DRC and
+LVS. The full lane sweep (`make lanes`) and the block benches (`make blocks`) were not run on this revision.
 
 ## 2 Use
 
-The project needs the `signoff` command of this machine image, with ngspice and the SKY130 PDK under
+The project needs the `signoff` command of this machine image, with ngspice, Magic (which draws the core) and the SKY130 PDK under
 `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
@@ -75,7 +81,7 @@ Both commands install what they need (pytest from PyPI) and stop with an error w
 missing. Five longer runs are make targets for the design notes and never run in CI: `make blocks` (the block
 benches at the three corners), `make crossed` (the block benches and `polarity` at the four crossed corners of
 `benches/crossed.toml`, about 15 minutes on two processes), `make lanes` (the function bench on every lane),
-`make budget` (the mismatch budget, about an hour) and `make accuracy` (the offset search with a 2 ps step cap and
+`make budget` (the mismatch budget, about an hour, last run on the schematic core and not since the core was drawn) and `make accuracy` (the offset search with a 2 ps step cap and
 reltol 1e-5).
 
 ## 3 Files
@@ -88,5 +94,5 @@ The following table lists where each part lives.
 | `layout/` | The Magic script that draws `skew_core` from the kit's device generators (`make gds`), and the script of its picture |
 | `benches/` | ngspice decks of the whole-detector benches that the specification's rows name, the flip-point searches (`skew_search.py`), the operating-point check (`check_op.py`), the core bench, `block_*` design benches, the crossed-corner configuration (`crossed.toml`) and the mismatch budget scripts (`budget/`) |
 | `signoff/` | The sign-off configurations of the detector and of the core, the locked limits and the list of open items |
-| `tests/` | Known-answer tests of the bench measurements, their stand-in circuits and the planted fault |
+| `tests/` | Known-answer tests of the bench measurements, their stand-in circuits and the planted faults |
 | `doc/` | Datasheet, design notes, design review table and design failures |

@@ -40,52 +40,56 @@ corner, in both modes (`lane_change`, 2026-12-20, schematic). A lane should not 
 of being left. A change of `flip` settles within one period. The function bench waits exactly those 8 periods
 after each lane change.
 
-The decision does not depend on the previous one: the flip point after a leading strobe and after a lagging strobe
-differ by 0.30 ps or less at every corner (`hysteresis_ps` of `offset`, section 4). The held decision survives a
-full-scale conversion pulse of either sign from the other pair of edges, so the DQ duty cycle may differ from that
-of DQS by up to 90 ps (3.6% at 400 MHz) at every corner in both modes, and by 200 ps at every corner but slow,
-out-of-phase (`duty`, 72 runs at the three corners, 2026-12-20, schematic). Beyond that the front end moves the
-compared edge by 1.2 to 2.2 ps for every 100 ps of duty-cycle difference.
+A decision leans slightly toward or against the one before it: on the extracted core the flip point after a
+leading strobe and after a lagging strobe differ by -0.69 to +0.99 ps over the corners (`hysteresis_ps` of `offset`, section 4), and `offset`
+reports the one of larger magnitude. The held decision survives a full-scale conversion pulse of either sign from the
+other pair of edges, so the DQ duty cycle may differ from that of DQS by up to 90 ps (3.6% at 400 MHz) at every
+corner in both modes, and by 200 ps at every corner but slow, out-of-phase (`duty`, 72 runs at the three corners,
+2026-12-20, schematic core; not run on the extracted core). Beyond that the front end moves the compared edge by 1.2
+to 2.2 ps for every 100 ps of duty-cycle difference.
 
 ## 4 Characteristics
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit `8b52e7c` on 2026-12-20 (35.6 minutes, 265 CPU minutes),
-from the schematic netlists with junction areas and estimated wire loads; no block is drawn yet. Flip points are
-read in periodic steady state. The next table gives the worst figure of each row over the three corners.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit `41bdb3c` on 2026-12-20 (32.5
+minutes), with `skew_core` simulated from its extracted layout (capacitance only) and the other blocks from their
+schematics with junction areas and estimated wire loads. Flip points are read in periodic steady state. The next
+table gives the worst figure of each row over the three corners.
 
 | Row | Limit | Worst | Where | Range over corners and conditions | Status |
 |---|---|---|---|---|---|
-| Wrong decisions, lanes 0 and 7, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (schematic) |
-| Wrong decisions, lanes 0 and 7, both modes, 20 ps | 0 | 0 | every corner | 0 | met (schematic) |
-| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic) |
-| Systematic skew offset | 3 ps | 0.46 ps | fast, out-of-phase | 0.18 to 0.46 ps | met (schematic) |
-| Skew offset sigma, 30 samples | 4 ps | 7.95 ps | typical, in-phase | 7.20 to 7.95 ps | missed (schematic) |
-| Skew offset sigma, stretch | 2 ps | 7.95 ps | typical, in-phase | 7.20 to 7.95 ps | missed (stretch) |
-| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 0.90 ps | slow, out-of-phase | 0.02 to 0.90 ps | met (schematic) |
-| Timing noise, estimate from .noise | 0.5 ps rms | 1.22 ps rms | slow | 0.88 to 1.22 ps rms | missed (stretch) |
-| Power-down release to only correct decisions | 150 ns | 101.5 ns | slow, -5 ps | 1.5 to 101.5 ns | met (schematic) |
-| Bias start-up, release and supply ramps | 150 ns | 122.1 ns | slow | 73.8 to 122.1 ns | met (schematic) |
-| Active supply current, typical | 6 mA | 5.85 mA | typical | 5.85 mA | met (schematic) |
-| Power-down current, fast, 85 C, pins toggling | 5 uA | 1.04 uA | fast | 1.04 uA | met (schematic) |
-| Wrong decisions of the core alone, +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (schematic), layout not drawn |
+| Wrong decisions, lanes 0 and 7, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (extracted core) |
+| Wrong decisions, lanes 0 and 7, both modes, 20 ps | 0 | 0 | every corner | 0 | met (extracted core) |
+| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (extracted core) |
+| Systematic skew offset | 3 ps | 1.54 ps | slow, out-of-phase | 0.39 to 1.54 ps | met (extracted core) |
+| Skew offset sigma, 30 samples | 4 ps | 7.43 ps | typical, in-phase | 6.70 to 7.43 ps | missed (extracted core) |
+| Skew offset sigma, stretch | 2 ps | 7.43 ps | typical, in-phase | 6.70 to 7.43 ps | missed (stretch) |
+| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 1.15 ps | slow, out-of-phase | 0.13 to 1.15 ps | missed (extracted core) |
+| Timing noise, estimate from .noise | 0.5 ps rms | 1.32 ps rms | slow | 0.86 to 1.32 ps rms | missed (stretch) |
+| Power-down release to only correct decisions | 150 ns | 109.0 ns | slow, -5 ps | 39.0 to 109.0 ns | met (extracted core) |
+| Bias start-up, release and supply ramps | 150 ns | 115.4 ns | slow | 82.7 to 115.4 ns | met (extracted core) |
+| Active supply current, typical | 6 mA | 5.93 mA | typical | 5.93 mA | met (extracted core) |
+| Power-down current, fast, 85 C, pins toggling | 5 uA | 1.04 uA | fast | 1.04 uA | met (extracted core) |
+| Wrong decisions of the core alone, +5 and -5 ps, both modes | 0 | 2 | fast, out-of-phase, -5 ps | 0 to 2 | missed (extracted core) |
 | Model against transistors | 1 ps | | | | not built |
 | Sequencer bench, reset, flow and slack | | | | | not built |
 
-The flip point after a leading strobe and after a lagging one differed by 0.05 to 0.30 ps in the same run, so a
-decision does not depend on the one before. The latency from the DQS pin to a settled `lead` was 664 ps (typical),
-856 ps (slow) and 569 ps (fast), so `lead` is captured on the next rising edge of `strobe`.
+The offset sigma is that of the printed samples, 29 in-phase (sample 2 failed its search with both decisions at
+one skew) and 30 out-of-phase. The latency from the DQS pin to a settled `lead` was 897 ps (typical), 1149 ps
+(slow) and 779 ps (fast), so `lead` is captured on the next rising edge of `strobe`.
 
 The next table gives the figures of each corner of the same run (ps unless stated).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Flip point, in-phase | 0.24 | 0.18 | 0.34 |
-| Flip point, out-of-phase | 0.23 | 0.23 | -0.46 |
-| Offset shift under ripple, in-phase | 0.18 | 0.22 | 0.02 |
-| Offset shift under ripple, out-of-phase | 0.55 | 0.90 | 0.11 |
-| Power-down release to only correct decisions, +5 and -5 ps (ns) | 6.5, 79.0 | 11.5, 101.5 | 1.5, 61.5 |
-| Bias start-up (ns) | 88.1 | 122.1 | 73.8 |
-| Timing noise estimate (ps rms) | 1.01 | 1.22 | 0.88 |
+| Flip point, in-phase | 0.87 | 1.47 | 0.99 |
+| Flip point, out-of-phase | 0.39 | 1.54 | -1.13 |
+| Flip point after a lead less after a lag, in-phase | -0.19 | 0.99 | -0.67 |
+| Flip point after a lead less after a lag, out-of-phase | -0.17 | 0.97 | -0.68 |
+| Offset shift under ripple, in-phase | 0.26 | 0.20 | 0.13 |
+| Offset shift under ripple, out-of-phase | 0.69 | 1.15 | 1.06 |
+| Power-down release to only correct decisions, +5 and -5 ps (ns) | 56.5, 84.0 | 79.0, 109.0 | 39.0, 66.5 |
+| Bias start-up (ns) | 82.7 | 115.4 | 88.2 |
+| Timing noise estimate (ps rms) | 1.07 | 1.32 | 0.86 |
 
 ## 5 Current budget
 
@@ -100,7 +104,7 @@ on each bias line; the whole-detector figure from the `current` bench of the cle
 | Latch and `cml2cmos` with their bias lines | 0.72 mA | `block_latch`, 2026-12-20 |
 | `skew_core` and `cml2cmos` with seven bias lines | 2.88 mA | `block_core`, 2026-12-20 |
 | Bias and vref, lines excluded | 0.29 mA | `block_bias`, 2026-12-19 |
-| Whole detector, all pins toggling | see section 4 | `current` |
+| Whole detector, all pins toggling | 5.93 mA | `current`, section 4 |
 
 ## 6 Verification
 
@@ -122,5 +126,15 @@ point failed. The benches are listed below.
 | `core` | `core_polarity` | `skew_core` fed by both level converters and the bias, loaded by `cml2cmos`, at +5 and -5 ps in both modes |
 
 The searches of `offset` and `ripple` are described in the design notes. The noise figure is an estimate, because
-ngspice has no periodic noise analysis. Every figure comes from the schematic netlists with junction areas and
-estimated wire loads; no block is drawn yet.
+ngspice has no periodic noise analysis. `skew_core` is simulated from its extracted layout (capacitance only); the
+other blocks are simulated from their schematics with junction areas and estimated wire loads.
+
+## 7 Layout
+
+`skew_core` (both polarity cells, the conversion amplifier, the clock driver and its twin, and the latch) is drawn
+by `layout/skew_core.tcl` on the PDK's device generators, with matched groups about a common centroid, the A and B
+paths mirrored about one axis, dummies at the row ends, guard rings and every port labelled on metal3. It measures
+12,097 um2 and passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS (`signoff run
+signoff/skew_core.toml` in the clean-clone run of section 4). The picture shows the layout, with the B path on the right.
+
+![skew_core layout](skew_core_layout.png)

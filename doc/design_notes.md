@@ -99,6 +99,11 @@ ripple searches close to 0.2 ps. `polarity` then moved to a longer transient tha
 | current | 1 at its corner | 249 (typical), 240 (fast) | 126, 111 | 110, 103 |
 | noise | 1 | 20, 21, 19 | 21, 35, 22 | 26, 33, 26 |
 
+The first clean-clone run with the extracted core, of commit `41bdb3c` on 2026-12-20, took 32.5 minutes and about
+223 CPU minutes, with both configurations, the core's DRC, LVS and extraction and both planted faults. Its seconds
+at each corner (typical, slow, fast) were: `function` 303, 309, 335; `polarity` 341, 321, 318; `offset` 511, 954,
+552, and 4662 for the 60 samples (3-strobe warm-ups); `ripple` 676, 862, 994; `wakeup` 469, 462, 519; `startup`
+153, 178, 179; `current` 91 (typical) and 93 (fast); `noise` 21, 26, 17. The core configuration took under a minute.
 The planted fault re-ran `polarity` at the three corners in 156 s of wall time in the third run. CI is still over
 the 30 minutes aimed at; the mismatch samples are the largest share (97 CPU minutes), and each of them is bound by
 its warm-up, which the attenuator's 10 ns tail sets.
