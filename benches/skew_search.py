@@ -322,6 +322,7 @@ class WindowEdge(Exception):
 
 
 FIRST_STEP_PS = 6.0            # second trial skew, from zero toward the flip point
+STRIP_STEP_PS = 0.25           # first step across the strip where the figure and the decision disagree
 
 
 @dataclasses.dataclass
@@ -354,6 +355,19 @@ class Search:
         bracket = self.bracket()
         if bracket is None:
             skew, figure, lead = self.points[-1]
+            streak = 0
+            for point in reversed(self.points):
+                if self.agrees(point):
+                    break
+                streak += 1
+            if abs(skew) >= WINDOW_PS and (skew > 0) == lead:
+                raise WindowEdge(f"the decision at {skew:+.2f} ps, the window's edge, was {'lead' if lead else 'lag'}")
+            if streak:
+                # The figure has crossed its zero but the decision has not: the run lies in the strip where
+                # the latch's kickback moves the figure past the flip point. Step across it on the
+                # decision's side, twice as far each time.
+                guess = skew + (1 if lead else -1) * STRIP_STEP_PS * 2 ** (streak - 1)
+                return min(max(guess, -WINDOW_PS), WINDOW_PS)
             if len(self.points) == 1 and self.slope < 0:
                 guess = skew - figure / self.slope + (0.4 if lead else -0.4) * TOLERANCE_PS
             elif len(self.points) == 1:
@@ -364,8 +378,6 @@ class Search:
                 # the figure falls with skew; overshoot the estimate so the next run decides the other way
                 guess = skew1 - figure1 / slope if slope < 0 else skew1 + (2 * FIRST_STEP_PS if lead else -2 * FIRST_STEP_PS)
                 guess += 0.25 if lead else -0.25
-            if abs(skew) >= WINDOW_PS and (skew > 0) == lead:
-                raise WindowEdge(f"the decision at {skew:+.2f} ps, the window's edge, was {'lead' if lead else 'lag'}")
             return min(max(guess, -WINDOW_PS), WINDOW_PS)
         (low, f_low, _), (high, f_high, _) = bracket
         # Close to the flip point the figure can still carry the latch's kickback, so its zero may sit a

@@ -236,3 +236,22 @@ are listed as the tables above list theirs.
      - serious
      - After two disagreeing runs the bracket is halved on the decisions alone, within 16 runs
      - ``test_offset_follows_the_decisions_where_the_figure_disagrees`` (0.6 ps cases)
+   * - E7
+     - The converter's output after a falling input edge was not the mirror of its output after a rising one: a
+       starved cascode on the side that takes the input's overlap charge. Fed from 50 ohm, the core flipped at +4
+       ps (slow) and -5 ps (fast) out-of-phase (design failures, entry 44)
+     - serious
+     - Cascodes at 10 um, a 20 fF neutraliser from the input to ``fp``, balance capacitor set again
+     - ``core_polarity`` row at every corner
+   * - E8
+     - Supply ripple reached both converter inputs alike through the cascode gate and the folding nodes, which
+       adds up out-of-phase (entry 45)
+     - serious
+     - 0.5 pF from the cascode gate to vssa; the slow-corner share is not closed
+     - ``ripple`` row at every corner, both modes (open item)
+   * - E9
+     - Before it had a bracket, a search whose figure had crossed its zero without the decision stepped back onto
+       the figure's zero and did not close (entry 46)
+     - serious
+     - A disagreeing run is followed by a step beyond it on the decision's side, doubled each time
+     - ``test_search_steps_across_the_strip_before_it_has_a_bracket``

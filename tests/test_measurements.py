@@ -122,6 +122,24 @@ def test_offset_outside_its_window_fails_and_says_why(flip_true):
     assert "window" in log.getvalue()
 
 
+@pytest.mark.parametrize("start, strip", [(-1.75, 0.36), (1.5, -0.36), (-1.75, 0.9)])
+def test_search_steps_across_the_strip_before_it_has_a_bracket(start, strip):
+    # Both first runs decide alike and the figure's zero lies strip ps short of the flip point on their
+    # side, so a secant step alone lands again and again between the two (ripple, slow, out of phase).
+    flip_point, slope = 0.06, -0.0065
+    search = skew_search.Search(start=start, slope=slope)
+    for _ in range(skew_search.MAX_RUNS):
+        skew = search.next()
+        # plus a few uV that vary from run to run, as a transient's figure does
+        figure = slope * (skew - flip_point + strip) + 3e-6 * math.sin(1e4 * skew)
+        search.take(skew, figure, skew < flip_point)
+        if search.done:
+            break
+    assert search.done
+    low, high = search.bracket()
+    assert low[0] < flip_point < high[0]
+
+
 def test_search_fails_on_decisions_that_are_not_monotonic():
     # a lag at +1 ps and a lead at +2 ps: the decisions cross the wrong way
     search = skew_search.Search()

@@ -732,7 +732,96 @@ and within 0.2 fF on the master nodes).
 
 The wiring lowers the conversion slope at the latch input from 7.3 to 4.4 mV/ps at typical (`block_core`), because
 the amplifier outputs carry 19 to 22 fF of wire. On the extracted core the latch's neutralising devices are 4 um
-instead of 2 um, and the converter's balance capacitor is 22 fF instead of 19 fF, both set on the extracted core
-(design failures, entries 40 to 42). The extracted core also moved the out-of-phase flip point by +1.3 ps at
+instead of 2 um, and the converter's balance capacitor was set to 22 fF instead of 19 fF on the extracted core
+(design failures, entries 40 to 42); section 11 gives the converter that replaced that balance. The extracted core also moved the out-of-phase flip point by +1.3 ps at
 typical, of which the balance of the polarity cells' source nodes explained 0.13 ps (entry 39); the rest was not
 traced and is taken up by the balance capacitor.
+
+## 11 Converter balance on the extracted core
+
+The `core` bench drives the two level converters straight from 50 ohm, and with the converter of the clean-clone
+run of `41bdb3c` it flipped at about +4 ps (slow) and -5 ps (fast) out-of-phase, so the `core_polarity` row was
+missed (design failures, entries 43 and 44). A probe copy of the `core` deck prints, for one out-of-phase strobe at
+skew 0, the difference between the A and B paths at each stage: source to converter input, converter, and converter
+output to polarity output. Its sum (the "path difference" below) predicts the `core` flip point with the opposite
+sign, to within about 2 ps. Each probe is one 13.6 ns transient on the extracted core, three corners in about a
+minute (scratch decks under `build/scratch`, 2026-12-20, not committed).
+
+### 11.1 Where the difference came from
+
+| Check, converter of `41bdb3c` | Slow | Typical | Fast |
+|---|---|---|---|
+| Path difference, source to polarity outputs (ps) | -2.23 | -0.81 | +5.57 |
+| of which converter (ps) | -1.19 | -0.60 | +1.42 |
+| of which polarity, given its inputs (ps) | -2.03 | -0.91 | +3.97 |
+| Polarity A against B with ideal mirror-symmetric CML inputs (ps) | +0.05 | -0.00 | -0.03 |
+| The same with a static 30 mV common-mode difference (ps) | +0.09 | -0.00 | -0.02 |
+| The same with the A edge 10 % slower (ps) | +1.45 | +1.48 | +1.20 |
+
+The polarity stage is symmetric; it amplifies a difference of shape between the converter's output after a falling
+input edge and after a rising one. At the fast corner the falling-edge output reached 118 mV 80 ps after its
+crossing against 149 mV for the rising one. The balance capacitor (`xcca`) moves the converter term, about 0.6
+ps/fF at the slow corner and 0.15 ps/fF at the fast one, but leaves the polarity term where it is.
+
+### 11.2 Variants
+
+Path difference (ps), extracted core, out-of-phase, skew 0. Capacitor sizes are the MIM square's side.
+
+| Converter | Slow | Typical | Fast | Spread |
+|---|---|---|---|---|
+| `41bdb3c`: cascodes 28 um, `xcca` 3.18 um | -2.23 | -0.81 | +5.57 | 7.80 |
+| Cascodes 56 um | -3.83 | -1.52 | +11.53 | 15.36 |
+| Cascodes 14 um | -0.42 | +0.51 | +3.64 | 4.06 |
+| Cascodes 10 um | +0.30 | +1.50 | +3.89 | 3.59 |
+| Cascodes 7 um | +0.03 | +2.20 | +4.65 | 4.62 |
+| Sinks at 500 uA, cascodes 28 um (0.4 mA more) | -0.76 | +0.16 | +3.37 | 4.13 |
+| Pairs at 300 uA, loads 1.25 kohm, cascodes 28 um | -1.26 | -0.08 | +7.79 | 9.05 |
+| Cascodes 10 um, 10 fF neutraliser input to `fp` | +0.22 | +1.49 | +3.37 | 3.15 |
+| Cascodes 10 um, 10 fF from the input to `fn` | -0.24 | +2.07 | +4.58 | 4.82 |
+| Cascodes 10 um, 20 fF neutraliser input to `fp` | +0.48 | +1.60 | +2.94 | 2.46 |
+| The same, `xcca` 3.41 um | +2.46 | +2.62 | +3.48 | 1.02 |
+| The same, 0.5 pF from `ncas` to vssa | -5.76 | -1.70 | +1.47 | 7.23 |
+| The same, `xcca` 4.03 um | -0.51 | +1.08 | +3.00 | 3.51 |
+| The same, `xcca` 4.26 um (final) | +1.64 | +2.30 | +3.67 | 2.03 |
+
+A cascode that a full edge leaves at 24 uA settles its source slowly, on `fn` after a falling edge and on `fp`
+after a rising one, and only `fn` takes the input pair's overlap charge. More current in the cascodes helps as much
+as a narrower cascode, but costs 0.4 mA against an active-current row met with 0.07 mA to spare. Raising the cascode
+floor by running the pairs at less current does not help, so the narrow cascode's gain is its lighter source node.
+The cascode gate was at first left without a bypass, because the bypass moved the balance by -7.7 ps at the slow
+corner; supply ripple then forced it (section 11.3), and the balance capacitor was set again around it.
+
+With the final converter, `core` at +5 and -5 ps made no wrong decision in either mode at any corner, and its
+out-of-phase flip point lies between +1 and +3 ps at slow and between -1 and +1 ps at typical and fast (run folders
+`cs_v3_1_*` and `v3_core_inphase`). The detector's flip points are these (`offset`, run folders `v3_off_*`):
+
+| Mode | Slow | Typical | Fast |
+|---|---|---|---|
+| In-phase, after lag and after lead (ps) | 0.42, 1.49 | 0.84, 0.68 | 0.93, 0.29 |
+| Out-of-phase, after lag and after lead (ps) | -0.88, 0.02 | -1.99, -2.17 | -1.15, -1.83 |
+
+### 11.3 Supply ripple
+
+A rippled and a quiet search transient of the same skews, at the fast corner (run folders `rp`), showed both
+attenuator outputs carrying 0.45 mV of the 25 mV ripple, in phase with the supply and alike on DQ and DQS. Out of
+phase that moves the two compared crossings apart by about 0.5 ps. A small-signal run from vdda to the converter
+input at 100 MHz, with the pin held low or high, gives the shares below (mV per V, real bias cell).
+
+| Converter | Fast, pin low | Fast, pin high | Slow, pin low | Slow, pin high |
+|---|---|---|---|---|
+| `41bdb3c` | 34.1 | 11.8 | 9.0 | 20.6 |
+| Cascodes 10 um, 20 fF neutraliser, `xcca` 3.41 um | 28.2 | 17.3 | 15.6 | 30.9 |
+| Final, 0.5 pF on `ncas` | 13.5 | 9.5 | 8.1 | 21.6 |
+
+With the final converter, the folding nodes carry 4 to 11 % of the ripple (14 to 25 % before the bypass), and the
+cascode gate 1.5 to 2 %. At the slow corner with the pin high, the converter's own supply gives 26 mV/V in sum, but
+its tails alone give 165 mV/V, the tail gate's capacitor to vdda 69 mV/V and the tail reference 137 mV/V, which
+nearly cancel. Four and eight times the tail gate capacitor bring 21.6 down to 18.8 and 17.4 mV/V only.
+
+`ripple` out-of-phase gave 1.06 and 1.15 ps (fast, slow) with the converter of `41bdb3c`, 1.06 and 1.90 ps without
+the bypass, and 0.81 and 1.47 ps with the final converter (run folders `v2_rip_fast_1`, `v2b_rip_slow_1`,
+`v3_rip_fast_1`, `v3_rip_slow_1`). At the slow corner the final converter's shift is spread over the stages: the
+attenuator moves the compared crossings by ±0.33 ps, the converter by ±0.37 ps, the polarity stage by ±0.2 ps and the
+amplifier and latch by the rest (run folder `rps`). The row stays open after three recorded attempts (design
+failures, entries 42 and 45).
+

@@ -432,3 +432,99 @@ out-of-phase were wrong at the fast corner (clean-clone run of `0b8ff82`); at 22
 decision at the fast corner was right and 4 of 4 at +5 ps were wrong at the slow corner (`core`, run folders
 `core21` and `core22`, 2026-12-20). The detector's `polarity` row, which drives the same converters through the
 real front end, is met on the extracted core at every corner. The core row stands on the list of open items.
+
+## 44 The converter's output after a falling edge was not the mirror of its output after a rising one
+
+Entry 43 put the `core` bench's misses down to the 50 ohm source. Tracing showed that the converter itself was at
+fault. A copy of the `core` deck printed the crossing times at each stage of the A and B paths, at skew 0,
+out-of-phase (build/scratch probes, 2026-12-20). From the source to the polarity outputs, A ran 2.2 ps ahead of B at
+the slow corner and 5.6 ps behind it at the fast corner: 7.8 ps between the corners. The `core` flip points, +4 and
+-5 ps, follow from that.
+
+Three checks located the cause.
+- Fed with ideal, mirror-symmetric CML, polarity A and B differ by under 0.07 ps at every corner, on the schematic
+  and on the extracted core.
+- A static 30 mV common-mode difference between the two inputs moves them by 0.09 ps.
+- An A edge 10 % slower than the B edge moves them by 1.2 to 1.5 ps.
+
+So the core only passed on a difference of shape. At the fast corner, the converter's output after a falling input
+edge settles more slowly than its output after a rising one. At +80 ps from the crossing, the differential output
+has reached 118 mV against 149 mV.
+
+The converter's folding cascodes cause this. A full edge leaves one cascode carrying 24 uA, and that cascode
+settles its source slowly. After a falling edge it is the cascode on `fn`, which also takes the input pair's
+gate-drain overlap charge. After a rising edge it is the one on `fp`, which takes none.
+
+The fix has three parts:
+- The cascodes are now 10 um instead of 28 um. This cut the path difference between the corners from 7.8 to 3.6 ps.
+- A 20 fF neutraliser runs from the input to `fp`. With it the difference is 2.5 ps.
+- The balance capacitor was set again (entry 45).
+
+With the final converter, the out-of-phase flip point of `core` lies between +1 and +3 ps at the slow corner, and
+between -1 and +1 ps at typical and fast (`core` swept from -5 to +5 ps out-of-phase, run folders `cs_v3_1_*`). The
+detector's `offset` is 2.17 ps or less at the three corners (typical, out-of-phase; run folders `v3_off_*`).
+
+## 45 Supply ripple reached both converter inputs through the cascode gate
+
+The converter of entry 44, without its cascode-gate bypass, moved the slow-corner out-of-phase flip point by 1.90 ps
+under 50 mV of ripple at 100 MHz, and the fast-corner one by 1.06 ps (`ripple`, run folders `v2b_rip_slow_1` and
+`v2_rip_fast_1`).
+
+A rippled and a quiet search transient of the same skews were compared at the fast corner (run folders `rp` and
+`rps`). Both attenuator outputs, DQ and DQS alike, carried 0.45 mV of ripple in phase with the supply. A common
+disturbance on both inputs moves a falling crossing one way and a rising one the other, so it adds up out of phase.
+
+A small-signal run from vdda to the converter input at 100 MHz gives these shares of the supply ripple:
+- converter input: 2.8 %
+- folding nodes: 17 %
+- cascode gate `ncas`: 13 %
+
+`ncas` is a 22 kohm node that `xmb`'s drain and overlap capacitance tie to the supply. The folding nodes follow it,
+and they reach the input through the pair's overlap and the neutraliser.
+
+0.5 pF from `ncas` to vssa brought the input's share to 1.3 % at the fast corner, but only from 3.1 % to 2.2 % at
+the slow corner with the pin high. The bypass also moved the out-of-phase balance by -7.7 ps at the slow corner
+(core probe), so the balance capacitor went from 25 to 39 fF, and the attenuator's C2 was cut by 34 fF for the
+larger converter input.
+
+With it, `ripple` out-of-phase is 0.81 ps at the fast corner and 1.47 ps at the slow corner (run folders
+`v3_rip_fast_1` and `v3_rip_slow_1`). At the slow corner the shift is spread over every stage of the rippled
+transient: attenuator ±0.33 ps, converter ±0.37 ps, polarity ±0.2 ps, and the rest in the amplifier and latch.
+
+This was the third recorded attempt on the extracted core, after the capacitor values of entry 42 and the converter
+without the bypass. The row stays on the list of open items. Its best figure on the extracted core is 1.15 ps at the
+slow corner, with the converter of entry 42.
+
+## 46 The ripple search stepped back onto the figure's zero
+
+At the slow corner out-of-phase, one rippled search failed to close within 16 runs. Its first three runs all
+decided lead. The third run, at -0.015 ps, had a figure of -1.6 mV, past the figure's zero, but still decided lead.
+The secant step then put each next run 0.25 ps past the figure's zero, which is the same place again, so no run ever
+decided lag.
+
+Before it has a bracket, a search now steps 0.25 ps beyond a run whose figure disagrees with its decision, on the
+decision's side, and doubles the step at each further run of the same kind. A known-answer test with a 0.9 ps
+strip and a few microvolts of run-to-run noise fails without this step and passes with it.
+
+## 47 Crossed corners after the converter change
+
+The converter of entries 44 and 45 balances the out-of-phase mode with 39 and 20 fF of MIM capacitance, against the
+pair's own capacitances, which do not follow the MIM corner. The crossed corners, run again (`offset`, flip 1, run
+folders `v3x_off_*`, 2026-12-20), give:
+
+| Crossed corner | Flip point | Before |
+|---|---|---|
+| `ss_cold_rlow` | -1.26 ps | 0.17 ps |
+| `ff_hot_low` | -3.49 ps | -0.71 ps |
+| `ff_hot_high` | -5.31 ps | -4.81 ps |
+| `tt_cold_high` | -3.99 ps | -0.55 ps |
+
+The earlier `ff_hot_high` figure was taken on the extracted core, the other three on the schematic core.
+
+Three of the four miss the specification's 3 ps, all on the negative side. The locked corners of the detector lie
+between -2.17 and +0.02 ps out-of-phase. Shifting the balance positive with a smaller capacitor would move the
+`core` bench's slow-corner flip point toward its +5 ps limit, because the detector and the 50 ohm bench balance
+about 2 ps apart at that corner.
+
+The cases stand on the list of open items. The fix proposed in the design notes (section 9.3) stands: a balance
+element that follows the pair devices instead of the MIM corner.
