@@ -565,26 +565,51 @@ specification's ranges allow (design failures, entry 36). It still decides +5 an
 points after a leading and after a lagging strobe differ by 0.12 to 0.30 ps at the crossed corners, against 0.05 to
 0.30 ps at the locked ones, so the latch keeps no memory of its last decision at these corners either.
 
+### 9.1.1 After the converter change
+
+The converter of section 11 was run again at the crossed corners on commit `6d2a743`: `polarity` with `make
+crossed` (`build/crossed/polarity`), `offset` in-phase with `signoff sim benches/crossed.toml offset --at flip=0`
+(`build/crossed/offset0`) and out-of-phase at each crossed corner (run folders `v3x_off_*`), 2026-12-20. The locked
+columns come from the `offset` runs of section 11.2. `startup` and `wakeup` were not run again, because the bias
+and strobe cells did not change. Flip points are given after a lagging and after a leading strobe.
+
+| Figure | Typical | Slow | Fast | ss_cold_rlow | ff_hot_low | ff_hot_high | tt_cold_high |
+|---|---|---|---|---|---|---|---|
+| Wrong decisions at +5 and -5 ps, both modes | see the datasheet | | | 0 | 0 | **4** | 0 |
+| Flip point, in-phase (ps) | 0.84, 0.68 | 0.42, 1.49 | 0.93, 0.29 | 1.23, 0.59 | 1.15, 0.15 | 0.32, 0.91 | 0.78, 0.58 |
+| Flip point, out-of-phase (ps) | -1.99, -2.17 | -0.88, 0.02 | -1.15, -1.83 | -0.57, -1.26 | **-2.48, -3.49** | **-5.31, -4.75** | **-3.69, -3.99** |
+
+Out-of-phase, three crossed corners now miss the specification's 3 ps, where before only `ff_hot_high` did, and at
+`ff_hot_high` all four decisions at -5 ps out-of-phase are wrong. Every miss lies on the negative side. The core
+probe of section 11 puts the `ff_hot_high` share in the converter and core (+2.7 ps against fast, resistor and
+capacitor corner), while at `tt_cold_high` the 50 ohm probe equals typical and the -1.9 ps comes from the front
+end. With the two MIM capacitors replaced by fixed ones, the probe's locked corners spread over 5.2 ps instead of
+2.0 ps, so the MIM corner that the kit pairs with each process corner now carries part of the balance (design
+failures, entry 47). A pfet gate capacitor in place of `xcca`, tied like the input pair, spread the probe's corners
+over 10 ps (16 um) and 12.9 ps (8 um). All three cases stand on the list of open items.
+
 ### 9.2 Block benches
 
 The next table lists the block figures. The locked columns come from `signoff sim signoff/measureskew.toml BLOCKS
 --corner typical,slow,fast -j 2 --out build/blocks`, the crossed columns from `make crossed`
-(`build/crossed/blocks`), both on 2026-12-20 on commit `3f1da3c`. The block benches feed 40 uA on each bias line and
-an ideal vref, so only `block_bias` carries the bias current of each corner. No block run had a failed operating
-point.
+(`build/crossed/blocks`), both on 2026-12-20 on commit `3f1da3c`. The `block_mux` and `block_lvc` rows were run
+again on the converter of section 11 (commit `6d2a743`): locked columns with `signoff sim signoff/measureskew.toml
+block_lvc block_mux --corner typical,slow,fast`, crossed columns with `make crossed`, the same day. The block benches
+feed 40 uA on each bias line and an ideal vref, so only `block_bias` carries the bias current of each corner. No
+block run had a failed operating point.
 
 | Figure | Bench | Typical | Slow | Fast | ss_cold_rlow | ff_hot_low | ff_hot_high | tt_cold_high |
 |---|---|---|---|---|---|---|---|---|
 | Multiplexer on-resistance at the crossing (ohm) | block_mux | 161 | 179 | 169 | 179 | 211 | 169 | 112 |
-| Multiplexer path time constant (ps) | block_mux | 17.2 | 20.2 | 17.2 | 19.6 | 22.1 | 17.7 | 11.8 |
-| Multiplexer rise against fall (ps) | block_mux | -0.93 | 0.85 | -1.94 | -1.13 | -0.54 | -0.69 | -1.04 |
-| Front end rise against fall, pin to converter output (ps) | block_lvc | -3.51 | -4.75 | -3.34 | -5.25 | -2.01 | -0.19 | -3.81 |
-| Converter share of it (ps) | block_lvc | -2.62 | -5.69 | -1.47 | -4.24 | -1.53 | 0.43 | -2.81 |
-| Front end delay, rising (ps) | block_lvc | 177.3 | 176.7 | 172.7 | 167.4 | 195.5 | 189.0 | 153.1 |
-| DQ lane 7 against DQS lane 0, rising (ps) | block_lvc | -0.008 | -0.011 | -0.008 | -0.014 | -0.011 | -0.006 | -0.006 |
-| Converter output slope, rising (mV/ps) | block_lvc | 1.14 | 1.24 | 1.02 | 0.99 | 0.92 | 1.27 | 1.39 |
-| Converter pair current at the crossing, rising and falling input (uA) | block_lvc | 317, 351 | 302, 344 | 324, 350 | 306, 350 | 322, 344 | 326, 345 | 314, 349 |
-| Converter supply current (mA) | block_lvc | 0.83 | 0.83 | 0.82 | 0.82 | 0.82 | 0.83 | 0.83 |
+| Multiplexer path time constant (ps) | block_mux | 24.3 | 28.9 | 24.3 | 27.0 | 31.9 | 26.0 | 16.7 |
+| Multiplexer rise against fall (ps) | block_mux | -1.78 | 0.02 | -2.80 | 0.12 | -1.44 | -3.14 | -1.80 |
+| Front end rise against fall, pin to converter output (ps) | block_lvc | -4.15 | -6.85 | -2.61 | -6.65 | -1.00 | -2.39 | -6.21 |
+| Converter share of it (ps) | block_lvc | -2.45 | -6.93 | -0.27 | -6.81 | 0.25 | 0.36 | -4.47 |
+| Front end delay, rising (ps) | block_lvc | 190.1 | 185.6 | 189.9 | 192.1 | 212.6 | 188.7 | 154.9 |
+| DQ lane 7 against DQS lane 0, rising (ps) | block_lvc | -0.010 | -0.013 | -0.009 | -0.016 | -0.012 | -0.006 | -0.006 |
+| Converter output slope, rising (mV/ps) | block_lvc | 1.21 | 1.33 | 1.06 | 1.00 | 0.96 | 1.38 | 1.51 |
+| Converter pair current at the crossing, rising and falling input (uA) | block_lvc | 306, 332 | 292, 325 | 316, 332 | 295, 334 | 320, 330 | 320, 326 | 299, 325 |
+| Converter supply current (mA) | block_lvc | 0.81 | 0.82 | 0.81 | 0.80 | 0.81 | 0.82 | 0.82 |
 | Polarity delay (ps) | block_polarity | 63.7 | 67.0 | 58.8 | 55.0 | 66.8 | 72.9 | 59.6 |
 | Polarity output slope (mV/ps) | block_polarity | 4.16 | 4.34 | 3.95 | 3.89 | 4.01 | 4.43 | 4.36 |
 | Polarity output swing (V) | block_polarity | 0.330 | 0.355 | 0.296 | 0.267 | 0.327 | 0.394 | 0.330 |
@@ -824,4 +849,10 @@ the bypass, and 0.81 and 1.47 ps with the final converter (run folders `v2_rip_f
 attenuator moves the compared crossings by ±0.33 ps, the converter by ±0.37 ps, the polarity stage by ±0.2 ps and the
 amplifier and latch by the rest (run folder `rps`). The row stays open after three recorded attempts (design
 failures, entries 42 and 45).
+
+Not tried: a converter whose vref gate sees the same couplings as its input. Each converter would take vref through
+a series resistor onto a local node with the attenuator output's capacitance to ground, and with mirror copies of
+the neutraliser and the balance capacitor (local vref to `fn` and to `csa`). The supply ripple that the folding
+nodes and the common source put on both gates would then be common to the pair. The mirror couplings also put each
+edge's kick on the local vref, so the out-of-phase balance would have to be set again from the start.
 

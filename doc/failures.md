@@ -521,7 +521,9 @@ folders `v3x_off_*`, 2026-12-20), give:
 
 The earlier `ff_hot_high` figure was taken on the extracted core, the other three on the schematic core.
 
-Three of the four miss the specification's 3 ps, all on the negative side. The locked corners of the detector lie
+Three of the four miss the specification's 3 ps, all on the negative side. At `ff_hot_high`, `polarity` also got
+all four decisions at -5 ps out-of-phase wrong (`make crossed`, `build/crossed/polarity`). Every other crossed case
+of `polarity` was right. The locked corners of the detector lie
 between -2.17 and +0.02 ps out-of-phase. Shifting the balance positive with a smaller capacitor would move the
 `core` bench's slow-corner flip point toward its +5 ps limit, because the detector and the 50 ohm bench balance
 about 2 ps apart at that corner.
