@@ -17,7 +17,10 @@ all: stimulus
 setup:
 	@for tool in ngspice signoff python3 magic; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
-	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest==9.2.0
+	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest==9.2.0 \
+	  || { echo "pip refused pytest; installing Debian's python3-pytest" >&2; \
+	       apt-get update -q >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-pytest >/dev/null; } \
+	  || { echo "error: pytest could not be installed" >&2; exit 1; }
 
 # generated bench input
 stimulus: benches/function_stimulus.inc

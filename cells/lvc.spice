@@ -29,20 +29,14 @@ xmpia fn    in    csa   csa  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=
 xmpra fp    vref  csa   csa  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmta  csa   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* Feeds the common source from the input. It sets the out-of-phase balance,
-* most strongly at the slow corner (about 0.6 ps per fF there, 0.15 ps per
-* fF at the fast corner). 39 fF with the narrow cascodes, the neutraliser
-* and the bypassed cascode gate below. With 35 fF the A and B paths of the
-* core bench drifted 3.5 ps apart from the slow to the fast corner, with
-* 39 fF 2.0 ps.
-xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-
-* Neutraliser. The input pair's gate-drain overlap puts each input edge on
-* fn alone, and so on the side whose cascode is starving in a falling edge
-* but not in a rising one. 20 fF from the input to fp puts the same charge
-* on the other side. With the narrow cascodes it took the core bench's
-* out-of-phase spread over the corners from 3.6 to 2.5 ps.
-xcnf  in    fp    sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+* Feeds the common source from the input. It sets the out-of-phase balance:
+* with the wider pairs and the schematic core 32 fF gave -5.6, -9.3 and
+* -2.1 ps (typical, slow, fast) and 13 fF +1.3, +3.2 and +1.4 ps (nominal
+* values). The extracted core moved the balance by +1.6 to +3 ps, so the
+* square is 3.18 um (22 fF at typical) instead of 2.94 um. 21 and 23 fF gave
+* 2.6 and 1.0 ps at the slow corner, and the ripple shift there was least
+* at 22 fF.
+xcca  in    csa   sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
 
 * degenerated pair, split 149 uA tails, 1.4 kohm between the sources
 xmpib fn    in    sb1   sb1  sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
@@ -83,14 +77,9 @@ xrsn7  dsn   vssa  vssa sky130_fd_pr__res_high_po w=1.41 l=16.3
 xrsn8  dsn   vssa  vssa sky130_fd_pr__res_high_po w=1.41 l=16.3
 xrsn9  dsn   vssa  vssa sky130_fd_pr__res_high_po w=1.41 l=16.3
 
-* Common gate, narrow. A cascode that a full edge leaves at 24 uA settles
-* its source slowly, and it does so on fn after a falling input edge and on
-* fp after a rising one, so a falling DQ edge against a rising DQS edge saw
-* two different shapes. At 10 um the source node is lighter and the core
-* bench's out-of-phase flip point moves by 4 ps less from the slow to the
-* fast corner than at 28 um.
-xmcp  outp  ncas  fp    vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcn  outn  ncas  fn    vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* common gate
+xmcp  outp  ncas  fp    vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
+xmcn  outn  ncas  fn    vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.6 ps=57.2
 
 * Loads, 1 kohm for 0.38 V swing, the same drop at full current as before
 * the sinks were doubled. They carry 210 uA at the crossing, so each
@@ -130,14 +119,9 @@ xmpb  rep   pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=5.1 l=0.5 nf=1 ad=1.48 as
 xcpb  vdda  pb    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Cascode gate, one Vgs plus 0.45 V across rb, so the sinks keep 0.3 V
-* across their channel at the slow corner (0.19 V with the narrow
-* cascodes). xmb's drain and overlap capacitance put 13 % of the supply
-* ripple on this 22 kohm node at 100 MHz, and the folding nodes followed it
-* into the input through the pair's overlap and the neutraliser; 0.5 pF to
-* vssa halves the ripple that reaches the input (small-signal, fast corner).
+* across their channel at the slow corner.
 xmb   ncas  pb    vdda  vdda sky130_fd_pr__pfet_01v8 w=5.1 l=0.5 nf=1 ad=1.48 as=1.48 pd=10.8 ps=10.8
 xrb   ncas  nrep  vssa  sky130_fd_pr__res_high_po w=0.69 l=47.8
-xcncas ncas vssa sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xmr   nrep  nrep  vssa  vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends lvc

@@ -241,13 +241,14 @@ are listed as the tables above list theirs.
        starved cascode on the side that takes the input's overlap charge. Fed from 50 ohm, the core flipped at +4
        ps (slow) and -5 ps (fast) out-of-phase (design failures, entry 44)
      - serious
-     - Cascodes at 10 um, a 20 fF neutraliser from the input to ``fp``, balance capacitor set again
-     - ``core_polarity`` row at every corner
+     - Tried: cascodes at 10 um, a 20 fF neutraliser from the input to ``fp``, balance capacitor set again. It met
+       the row but doubled the offset sigma, and was withdrawn (entry 48); not closed
+     - ``core_polarity`` row at every corner (open item)
    * - E8
      - Supply ripple reached both converter inputs alike through the cascode gate and the folding nodes, which
        adds up out-of-phase (entry 45)
      - serious
-     - 0.5 pF from the cascode gate to vssa; the slow-corner share is not closed
+     - Tried: 0.5 pF from the cascode gate to vssa, which slowed wake-up and was withdrawn (entry 48); not closed
      - ``ripple`` row at every corner, both modes (open item)
    * - E9
      - Before it had a bracket, a search whose figure had crossed its zero without the decision stepped back onto

@@ -77,7 +77,7 @@ The tests: known-answer tests of the benches' own measurements, then `signoff ru
 make test
 ```
 
-Both commands install what they need (pytest from PyPI) and stop with an error where a tool of the machine image is
+Both commands install what they need (pytest from PyPI, or Debian's `python3-pytest` where the system python refuses pip) and stop with an error where a tool of the machine image is
 missing. Five longer runs are make targets for the design notes and never run in CI: `make blocks` (the block
 benches at the three corners), `make crossed` (the block benches and `polarity` at the four crossed corners of
 `benches/crossed.toml`, about 15 minutes on two processes), `make lanes` (the function bench on every lane),

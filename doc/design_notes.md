@@ -565,9 +565,9 @@ specification's ranges allow (design failures, entry 36). It still decides +5 an
 points after a leading and after a lagging strobe differ by 0.12 to 0.30 ps at the crossed corners, against 0.05 to
 0.30 ps at the locked ones, so the latch keeps no memory of its last decision at these corners either.
 
-### 9.1.1 After the converter change
+### 9.1.1 With the converter of section 11, since withdrawn
 
-The converter of section 11 was run again at the crossed corners on commit `6d2a743`: `polarity` with `make
+The converter of section 11 was run at the crossed corners on commit `6d2a743`: `polarity` with `make
 crossed` (`build/crossed/polarity`), `offset` in-phase with `signoff sim benches/crossed.toml offset --at flip=0`
 (`build/crossed/offset0`) and out-of-phase at each crossed corner (run folders `v3x_off_*`), 2026-12-20. The locked
 columns come from the `offset` runs of section 11.2. `startup` and `wakeup` were not run again, because the bias
@@ -579,37 +579,36 @@ and strobe cells did not change. Flip points are given after a lagging and after
 | Flip point, in-phase (ps) | 0.84, 0.68 | 0.42, 1.49 | 0.93, 0.29 | 1.23, 0.59 | 1.15, 0.15 | 0.32, 0.91 | 0.78, 0.58 |
 | Flip point, out-of-phase (ps) | -1.99, -2.17 | -0.88, 0.02 | -1.15, -1.83 | -0.57, -1.26 | **-2.48, -3.49** | **-5.31, -4.75** | **-3.69, -3.99** |
 
-Out-of-phase, three crossed corners now miss the specification's 3 ps, where before only `ff_hot_high` did, and at
+Out-of-phase, three crossed corners missed the specification's 3 ps, where with the converter kept only `ff_hot_high` does, and at
 `ff_hot_high` all four decisions at -5 ps out-of-phase are wrong. Every miss lies on the negative side. The core
 probe of section 11 puts the `ff_hot_high` share in the converter and core (+2.7 ps against fast, resistor and
 capacitor corner), while at `tt_cold_high` the 50 ohm probe equals typical and the -1.9 ps comes from the front
 end. With the two MIM capacitors replaced by fixed ones, the probe's locked corners spread over 5.2 ps instead of
 2.0 ps, so the MIM corner that the kit pairs with each process corner now carries part of the balance (design
 failures, entry 47). A pfet gate capacitor in place of `xcca`, tied like the input pair, spread the probe's corners
-over 10 ps (16 um) and 12.9 ps (8 um). All three cases stand on the list of open items.
+over 10 ps (16 um) and 12.9 ps (8 um). The converter was withdrawn for its mismatch and wake-up (section 11.4), so
+these cases describe that attempt; the circuits now in `cells/` were run at the crossed corners again (section 9.1.2).
 
 ### 9.2 Block benches
 
 The next table lists the block figures. The locked columns come from `signoff sim signoff/measureskew.toml BLOCKS
 --corner typical,slow,fast -j 2 --out build/blocks`, the crossed columns from `make crossed`
-(`build/crossed/blocks`), both on 2026-12-20 on commit `3f1da3c`. The `block_mux` and `block_lvc` rows were run
-again on the converter of section 11 (commit `6d2a743`): locked columns with `signoff sim signoff/measureskew.toml
-block_lvc block_mux --corner typical,slow,fast`, crossed columns with `make crossed`, the same day. The block benches
-feed 40 uA on each bias line and an ideal vref, so only `block_bias` carries the bias current of each corner. No
-block run had a failed operating point.
+(`build/crossed/blocks`), both on 2026-12-20 on commit `3f1da3c`. The block benches feed 40 uA on each bias line and
+an ideal vref, so only `block_bias` carries the bias current of each corner. No block run had a failed operating
+point.
 
 | Figure | Bench | Typical | Slow | Fast | ss_cold_rlow | ff_hot_low | ff_hot_high | tt_cold_high |
 |---|---|---|---|---|---|---|---|---|
 | Multiplexer on-resistance at the crossing (ohm) | block_mux | 161 | 179 | 169 | 179 | 211 | 169 | 112 |
-| Multiplexer path time constant (ps) | block_mux | 24.3 | 28.9 | 24.3 | 27.0 | 31.9 | 26.0 | 16.7 |
-| Multiplexer rise against fall (ps) | block_mux | -1.78 | 0.02 | -2.80 | 0.12 | -1.44 | -3.14 | -1.80 |
-| Front end rise against fall, pin to converter output (ps) | block_lvc | -4.15 | -6.85 | -2.61 | -6.65 | -1.00 | -2.39 | -6.21 |
-| Converter share of it (ps) | block_lvc | -2.45 | -6.93 | -0.27 | -6.81 | 0.25 | 0.36 | -4.47 |
-| Front end delay, rising (ps) | block_lvc | 190.1 | 185.6 | 189.9 | 192.1 | 212.6 | 188.7 | 154.9 |
-| DQ lane 7 against DQS lane 0, rising (ps) | block_lvc | -0.010 | -0.013 | -0.009 | -0.016 | -0.012 | -0.006 | -0.006 |
-| Converter output slope, rising (mV/ps) | block_lvc | 1.21 | 1.33 | 1.06 | 1.00 | 0.96 | 1.38 | 1.51 |
-| Converter pair current at the crossing, rising and falling input (uA) | block_lvc | 306, 332 | 292, 325 | 316, 332 | 295, 334 | 320, 330 | 320, 326 | 299, 325 |
-| Converter supply current (mA) | block_lvc | 0.81 | 0.82 | 0.81 | 0.80 | 0.81 | 0.82 | 0.82 |
+| Multiplexer path time constant (ps) | block_mux | 17.2 | 20.2 | 17.2 | 19.6 | 22.1 | 17.7 | 11.8 |
+| Multiplexer rise against fall (ps) | block_mux | -0.93 | 0.85 | -1.94 | -1.13 | -0.54 | -0.69 | -1.04 |
+| Front end rise against fall, pin to converter output (ps) | block_lvc | -3.51 | -4.75 | -3.34 | -5.25 | -2.01 | -0.19 | -3.81 |
+| Converter share of it (ps) | block_lvc | -2.62 | -5.69 | -1.47 | -4.24 | -1.53 | 0.43 | -2.81 |
+| Front end delay, rising (ps) | block_lvc | 177.3 | 176.7 | 172.7 | 167.4 | 195.5 | 189.0 | 153.1 |
+| DQ lane 7 against DQS lane 0, rising (ps) | block_lvc | -0.008 | -0.011 | -0.008 | -0.014 | -0.011 | -0.006 | -0.006 |
+| Converter output slope, rising (mV/ps) | block_lvc | 1.14 | 1.24 | 1.02 | 0.99 | 0.92 | 1.27 | 1.39 |
+| Converter pair current at the crossing, rising and falling input (uA) | block_lvc | 317, 351 | 302, 344 | 324, 350 | 306, 350 | 322, 344 | 326, 345 | 314, 349 |
+| Converter supply current (mA) | block_lvc | 0.83 | 0.83 | 0.82 | 0.82 | 0.82 | 0.83 | 0.83 |
 | Polarity delay (ps) | block_polarity | 63.7 | 67.0 | 58.8 | 55.0 | 66.8 | 72.9 | 59.6 |
 | Polarity output slope (mV/ps) | block_polarity | 4.16 | 4.34 | 3.95 | 3.89 | 4.01 | 4.43 | 4.36 |
 | Polarity output swing (V) | block_polarity | 0.330 | 0.355 | 0.296 | 0.267 | 0.327 | 0.394 | 0.330 |
@@ -758,7 +757,7 @@ and within 0.2 fF on the master nodes).
 The wiring lowers the conversion slope at the latch input from 7.3 to 4.4 mV/ps at typical (`block_core`), because
 the amplifier outputs carry 19 to 22 fF of wire. On the extracted core the latch's neutralising devices are 4 um
 instead of 2 um, and the converter's balance capacitor was set to 22 fF instead of 19 fF on the extracted core
-(design failures, entries 40 to 42); section 11 gives the converter that replaced that balance. The extracted core also moved the out-of-phase flip point by +1.3 ps at
+(design failures, entries 40 to 42); section 11 gives an attempt to replace that balance, withdrawn. The extracted core also moved the out-of-phase flip point by +1.3 ps at
 typical, of which the balance of the polarity cells' source nodes explained 0.13 ps (entry 39); the rest was not
 traced and is taken up by the balance capacitor.
 
@@ -766,7 +765,9 @@ traced and is taken up by the balance capacitor.
 
 The `core` bench drives the two level converters straight from 50 ohm, and with the converter of the clean-clone
 run of `41bdb3c` it flipped at about +4 ps (slow) and -5 ps (fast) out-of-phase, so the `core_polarity` row was
-missed (design failures, entries 43 and 44). A probe copy of the `core` deck prints, for one out-of-phase strobe at
+missed (design failures, entries 43 and 44). This section records the attempt to mend that in the converter. It
+met the row, but the narrow cascodes doubled the offset sigma and the cascode-gate bypass slowed wake-up, so the
+converter of `41bdb3c` is back in `cells/` (section 11.4). A probe copy of the `core` deck prints, for one out-of-phase strobe at
 skew 0, the difference between the A and B paths at each stage: source to converter input, converter, and converter
 output to polarity output. Its sum (the "path difference" below) predicts the `core` flip point with the opposite
 sign, to within about 2 ps. Each probe is one 13.6 ns transient on the extracted core, three corners in about a
@@ -794,7 +795,7 @@ Path difference (ps), extracted core, out-of-phase, skew 0. Capacitor sizes are 
 
 | Converter | Slow | Typical | Fast | Spread |
 |---|---|---|---|---|
-| `41bdb3c`: cascodes 28 um, `xcca` 3.18 um | -2.23 | -0.81 | +5.57 | 7.80 |
+| `41bdb3c` (kept): cascodes 28 um, `xcca` 3.18 um | -2.23 | -0.81 | +5.57 | 7.80 |
 | Cascodes 56 um | -3.83 | -1.52 | +11.53 | 15.36 |
 | Cascodes 14 um | -0.42 | +0.51 | +3.64 | 4.06 |
 | Cascodes 10 um | +0.30 | +1.50 | +3.89 | 3.59 |
@@ -807,7 +808,7 @@ Path difference (ps), extracted core, out-of-phase, skew 0. Capacitor sizes are 
 | The same, `xcca` 3.41 um | +2.46 | +2.62 | +3.48 | 1.02 |
 | The same, 0.5 pF from `ncas` to vssa | -5.76 | -1.70 | +1.47 | 7.23 |
 | The same, `xcca` 4.03 um | -0.51 | +1.08 | +3.00 | 3.51 |
-| The same, `xcca` 4.26 um (final) | +1.64 | +2.30 | +3.67 | 2.03 |
+| The same, `xcca` 4.26 um (the attempt's final) | +1.64 | +2.30 | +3.67 | 2.03 |
 
 A cascode that a full edge leaves at 24 uA settles its source slowly, on `fn` after a falling edge and on `fp`
 after a rising one, and only `fn` takes the input pair's overlap charge. More current in the cascodes helps as much
@@ -816,7 +817,7 @@ floor by running the pairs at less current does not help, so the narrow cascode'
 The cascode gate was at first left without a bypass, because the bypass moved the balance by -7.7 ps at the slow
 corner; supply ripple then forced it (section 11.3), and the balance capacitor was set again around it.
 
-With the final converter, `core` at +5 and -5 ps made no wrong decision in either mode at any corner, and its
+With the attempt's final converter, `core` at +5 and -5 ps made no wrong decision in either mode at any corner, and its
 out-of-phase flip point lies between +1 and +3 ps at slow and between -1 and +1 ps at typical and fast (run folders
 `cs_v3_1_*` and `v3_core_inphase`). The detector's flip points are these (`offset`, run folders `v3_off_*`):
 
@@ -836,16 +837,16 @@ input at 100 MHz, with the pin held low or high, gives the shares below (mV per 
 |---|---|---|---|---|
 | `41bdb3c` | 34.1 | 11.8 | 9.0 | 20.6 |
 | Cascodes 10 um, 20 fF neutraliser, `xcca` 3.41 um | 28.2 | 17.3 | 15.6 | 30.9 |
-| Final, 0.5 pF on `ncas` | 13.5 | 9.5 | 8.1 | 21.6 |
+| The attempt's final, 0.5 pF on `ncas` | 13.5 | 9.5 | 8.1 | 21.6 |
 
-With the final converter, the folding nodes carry 4 to 11 % of the ripple (14 to 25 % before the bypass), and the
+With the attempt's final converter, the folding nodes carry 4 to 11 % of the ripple (14 to 25 % before the bypass), and the
 cascode gate 1.5 to 2 %. At the slow corner with the pin high, the converter's own supply gives 26 mV/V in sum, but
 its tails alone give 165 mV/V, the tail gate's capacitor to vdda 69 mV/V and the tail reference 137 mV/V, which
 nearly cancel. Four and eight times the tail gate capacitor bring 21.6 down to 18.8 and 17.4 mV/V only.
 
 `ripple` out-of-phase gave 1.06 and 1.15 ps (fast, slow) with the converter of `41bdb3c`, 1.06 and 1.90 ps without
-the bypass, and 0.81 and 1.47 ps with the final converter (run folders `v2_rip_fast_1`, `v2b_rip_slow_1`,
-`v3_rip_fast_1`, `v3_rip_slow_1`). At the slow corner the final converter's shift is spread over the stages: the
+the bypass, and 0.81 and 1.47 ps with the attempt's final converter (run folders `v2_rip_fast_1`, `v2b_rip_slow_1`,
+`v3_rip_fast_1`, `v3_rip_slow_1`). At the slow corner that converter's shift is spread over the stages: the
 attenuator moves the compared crossings by ±0.33 ps, the converter by ±0.37 ps, the polarity stage by ±0.2 ps and the
 amplifier and latch by the rest (run folder `rps`). The row stays open after three recorded attempts (design
 failures, entries 42 and 45).
@@ -855,4 +856,35 @@ a series resistor onto a local node with the attenuator output's capacitance to 
 the neutraliser and the balance capacitor (local vref to `fn` and to `csa`). The supply ripple that the folding
 nodes and the common source put on both gates would then be common to the pair. The mirror couplings also put each
 edge's kick on the local vref, so the out-of-phase balance would have to be set again from the start.
+
+### 11.4 Why the converter was withdrawn
+
+The clean-clone run of `.ci/run` on commit `90c1443` (2026-12-20, 27.6 minutes, exit 2) held the attempt's final
+converter. It met `core_polarity` and `offset` at every corner, but it failed three rows that the converter of
+`41bdb3c` meets:
+
+| Row | `41bdb3c` | `90c1443` |
+|---|---|---|
+| Offset sigma, 30 samples, in-phase and out-of-phase | 7.43, 6.70 ps | 11.99, 13.37 ps |
+| Power-down release to only correct decisions, slow, -5 ps | 109.0 ns | 148.95 ns |
+| Bias start-up, slow | 115.4 ns | 162.6 ns (limit 150 ns) |
+| Wrong decisions, lanes 0 and 7, slow | 0 | 4 |
+
+Eight mismatch samples at typical, out-of-phase, with one change undone at a time (run folders `smp_*`):
+
+| Converter | Sigma of 8 samples |
+|---|---|
+| `41bdb3c` | 6.15 ps |
+| The attempt's final | 14.00 ps |
+| The same with 28 um cascodes | 6.64 ps |
+| The same without the neutraliser | 15.43 ps |
+| The same without the cascode-gate bypass | 13.59 ps |
+
+The narrow cascodes double the sigma. A cascode that a full edge leaves near 24 uA sets the shape of the falling
+edge through its gate-source voltage, so its threshold mismatch at 10 x 0.15 um moves the out-of-phase balance of
+each sample; a 5 mV offset on one cascode gate moved the core probe's out-of-phase path difference by 1.05 ps,
+twice the 0.53 ps of the 28 um cascode. The 0.5 pF on the 22 kohm cascode gate takes tens of ns to charge after
+release, and the converter does not convert until it has, which costs 35 to 40 ns of wake-up. Sinks with 25 %
+more current did as well as the narrow cascodes in the core probe (section 11.2) without the matching cost. They
+need 0.4 mA that the 6 mA active-current row does not leave, unless current is saved elsewhere.
 

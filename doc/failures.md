@@ -455,14 +455,17 @@ The converter's folding cascodes cause this. A full edge leaves one cascode carr
 settles its source slowly. After a falling edge it is the cascode on `fn`, which also takes the input pair's
 gate-drain overlap charge. After a rising edge it is the one on `fp`, which takes none.
 
-The fix has three parts:
-- The cascodes are now 10 um instead of 28 um. This cut the path difference between the corners from 7.8 to 3.6 ps.
+The fix that was tried has three parts:
+- The cascodes go from 28 um to 10 um. This cut the path difference between the corners from 7.8 to 3.6 ps.
 - A 20 fF neutraliser runs from the input to `fp`. With it the difference is 2.5 ps.
 - The balance capacitor was set again (entry 45).
 
-With the final converter, the out-of-phase flip point of `core` lies between +1 and +3 ps at the slow corner, and
-between -1 and +1 ps at typical and fast (`core` swept from -5 to +5 ps out-of-phase, run folders `cs_v3_1_*`). The
-detector's `offset` is 2.17 ps or less at the three corners (typical, out-of-phase; run folders `v3_off_*`).
+With it, the out-of-phase flip point of `core` lay between +1 and +3 ps at the slow corner, and between -1 and +1
+ps at typical and fast (`core` swept from -5 to +5 ps out-of-phase, run folders `cs_v3_1_*`). The detector's
+`offset` was 2.17 ps or less at the three corners (typical, out-of-phase; run folders `v3_off_*`).
+
+The converter was withdrawn (entry 48), so `core_polarity` stays open. This was its third recorded attempt, after
+the three capacitor values of entry 43 and the converter without the bypass of entry 45.
 
 ## 45 Supply ripple reached both converter inputs through the cascode gate
 
@@ -487,13 +490,14 @@ the slow corner with the pin high. The bypass also moved the out-of-phase balanc
 (core probe), so the balance capacitor went from 25 to 39 fF, and the attenuator's C2 was cut by 34 fF for the
 larger converter input.
 
-With it, `ripple` out-of-phase is 0.81 ps at the fast corner and 1.47 ps at the slow corner (run folders
+With it, `ripple` out-of-phase was 0.81 ps at the fast corner and 1.47 ps at the slow corner (run folders
 `v3_rip_fast_1` and `v3_rip_slow_1`). At the slow corner the shift is spread over every stage of the rippled
 transient: attenuator ±0.33 ps, converter ±0.37 ps, polarity ±0.2 ps, and the rest in the amplifier and latch.
 
 This was the third recorded attempt on the extracted core, after the capacitor values of entry 42 and the converter
-without the bypass. The row stays on the list of open items. Its best figure on the extracted core is 1.15 ps at the
-slow corner, with the converter of entry 42.
+without the bypass. The converter was withdrawn (entry 48), and the row stays on the list of open items. Its best
+figure on the extracted core is 1.15 ps at the slow corner, with the converter of entry 42, which is back in
+`cells/`.
 
 ## 46 The ripple search stepped back onto the figure's zero
 
@@ -506,7 +510,7 @@ Before it has a bracket, a search now steps 0.25 ps beyond a run whose figure di
 decision's side, and doubles the step at each further run of the same kind. A known-answer test with a 0.9 ps
 strip and a few microvolts of run-to-run noise fails without this step and passes with it.
 
-## 47 Crossed corners after the converter change
+## 47 Crossed corners with the converter of entry 44
 
 The converter of entries 44 and 45 balances the out-of-phase mode with 39 and 20 fF of MIM capacitance, against the
 pair's own capacitances, which do not follow the MIM corner. The crossed corners, run again (`offset`, flip 1, run
@@ -528,5 +532,28 @@ between -2.17 and +0.02 ps out-of-phase. Shifting the balance positive with a sm
 `core` bench's slow-corner flip point toward its +5 ps limit, because the detector and the 50 ohm bench balance
 about 2 ps apart at that corner.
 
-The cases stand on the list of open items. The fix proposed in the design notes (section 9.3) stands: a balance
-element that follows the pair devices instead of the MIM corner.
+With the converter withdrawn (entry 48), these cases describe the attempt. The fix proposed in the design notes
+(section 9.3) stands: a balance element that follows the pair devices instead of the MIM corner.
+
+## 48 The narrow cascodes doubled the offset sigma, and the cascode-gate bypass slowed wake-up
+
+The clean-clone run of `.ci/run` on commit `90c1443`, with the converter of entries 44 and 45, met `core_polarity`,
+but it failed three rows that the earlier converter meets:
+
+| Row | Before | With the converter of entries 44 and 45 |
+|---|---|---|
+| Offset sigma, in-phase and out-of-phase | 7.43 and 6.70 ps | 11.99 and 13.37 ps |
+| Bias start-up at slow | 115.4 ns | 162.6 ns |
+| Power-down release to only correct decisions, slow, -5 ps | 109.0 ns | 148.95 ns |
+| Wrong decisions of `function` at slow | 0 | 4 |
+
+Eight mismatch samples with one change undone at a time put the sigma on the 10 um cascodes: 6.64 ps with 28 um
+cascodes against 14.00 ps with 10 um, and 6.15 ps for the earlier converter (measureskew design notes, section
+11.4). A cascode that an edge leaves near 24 uA shapes the falling edge through its gate-source voltage, so its
+threshold mismatch at 10 x 0.15 um moves each sample's out-of-phase balance. The 0.5 pF on the 22 kohm cascode gate
+charges for tens of ns after release, and until it has, the converter does not convert.
+
+The converter of commit `41bdb3c` is back in `cells/`. The analysis of entries 44 and 45 holds, and it points to a
+fix that does not cost matching: more current in the sinks (section 11.2). That fix needs about 0.4 mA, which the
+6 mA active-current row does not leave without savings elsewhere.
+
