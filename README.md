@@ -22,11 +22,12 @@ Calibration/Verification Solution", MIT M.Eng. thesis, 2000, sections 4.2 and 4.
 ## 1 Results
 
 Every figure below comes from one run of `.ci/run` (`make test`, which builds the core's GDS and runs `signoff run`
-on both configurations) on a clean clone of commit `41bdb3c` on 2026-12-20, with an empty HOME, on 8 cores
-(32.5 minutes, about 223 CPU minutes). `skew_core` is simulated from its extracted layout (capacitance only); the
-other blocks from their schematics with junction areas and estimated wire loads. The flip points are read in
-periodic steady state, after a warm-up transient (design notes, section 8). The run ended SIGNOFF OPEN on both
-configurations, and both planted faults were caught.
+on both configurations) on a clean clone of commit `940beb1` on 2026-12-20, with an empty HOME and the system
+python, on 8 cores (31.6 minutes, about 225 CPU minutes, with a crossed-corner run of two low-priority processes
+sharing the cores). `skew_core` is simulated from its extracted layout (capacitance only); the other blocks from
+their schematics with junction areas and estimated wire loads. The flip points are read in periodic steady state,
+after a warm-up transient (design notes, section 8). The run ended SIGNOFF OPEN on both configurations, and both
+planted faults were caught. Its circuits are those of commit `41bdb3c`, and every figure repeats that run's.
 
 | Row | Limit | Worst | Where | Range over corners and conditions | Status |
 |---|---|---|---|---|---|
@@ -48,14 +49,18 @@ configurations, and both planted faults were caught.
 
 The offset sigma is that of the printed samples (29 in-phase, because sample 2 failed its search with both
 decisions at one skew, and 30 out-of-phase), worked out from the run folder. The ripple row is missed at slow
-(1.15 ps) and fast (1.06 ps), out-of-phase, where the schematic core gave 0.90 ps; the core bench misses at the fast
-corner because it drives the converters straight from 50 ohm (design failures, entries 42 and 43). All three stand
-on `signoff/pending`. In the same run the flip point after a leading strobe and after a lagging one differed by
+(1.15 ps) and fast (1.06 ps), out-of-phase, where the schematic core gave 0.90 ps. The core bench misses at the fast
+corner, because the converter's output after a falling edge is not the mirror of its output after a rising one. A
+converter that met the core bench, with narrow cascodes and a bypassed cascode gate, doubled the offset sigma and
+slowed wake-up past its limit, and was withdrawn (design failures, entries 42 to 48). All three rows stand on
+`signoff/pending` after three recorded attempts each. In the same run the flip point after a leading strobe and after a lagging one differed by
 -0.69 to +0.99 ps (`hysteresis_ps`), and moved by -0.17 to +0.05 ps over 25 ns after the warm-up (`settle_ps`). The
 function bench printed a latency from the DQS pin to `lead` of 897 ps (typical), 1149 ps (slow) and 779 ps (fast).
 The planted circuit fault (the DQ converter's outputs crossed) was caught by the `polarity` row and the planted
 layout fault (the gate wires of one amplifier pair crossed) by LVS. The core measures 12,097 um2 and passes DRC and
-LVS. The full lane sweep (`make lanes`) and the block benches (`make blocks`) were not run on this revision.
+LVS. The full lane sweep (`make lanes`), the block benches at the locked corners (`make blocks`), `make accuracy`,
+`make budget` and `duty` were not run on the extracted core. The crossed corners were run on these circuits (design
+notes, section 9.1.2).
 
 ## 2 Use
 

@@ -50,9 +50,10 @@ to 2.2 ps for every 100 ps of duty-cycle difference.
 
 ## 4 Characteristics
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit `41bdb3c` on 2026-12-20 (32.5
+Every figure below comes from one run of `.ci/run` on a clean clone of commit `940beb1` on 2026-12-20 (31.6
 minutes), with `skew_core` simulated from its extracted layout (capacitance only) and the other blocks from their
-schematics with junction areas and estimated wire loads. Flip points are read in periodic steady state. The next
+schematics with junction areas and estimated wire loads. Its circuits are those of commit `41bdb3c`, whose run gave
+the same figures. Flip points are read in periodic steady state. The next
 table gives the worst figure of each row over the three corners.
 
 | Row | Limit | Worst | Where | Range over corners and conditions | Status |

@@ -108,6 +108,14 @@ The planted fault re-ran `polarity` at the three corners in 156 s of wall time i
 the 30 minutes aimed at; the mismatch samples are the largest share (97 CPU minutes), and each of them is bound by
 its warm-up, which the attenuator's 10 ns tail sets.
 
+The clean-clone run of commit `940beb1` (2026-12-20, the circuits of `41bdb3c`, the system python) took 31.6 minutes
+and about 225 CPU minutes, with `make crossed` running beside it as two processes at the lowest priority. Its
+seconds at each corner (typical, slow, fast), from the first and last file times of each run folder, were:
+`function` 349, 349, 369; `polarity` 344, 295, 307; `offset` 635, 1061, 643, and 4370 for the 60 samples; `ripple`
+607, 675, 900; `wakeup` 447, 487, 526; `startup` 137, 135, 146; `current` 82 (typical) and 81 (fast); `noise` 13,
+15, 13. The clean-clone run of commit `90c1443`, with the converter of section 11, took 27.6 minutes and failed on
+the rows of section 11.4.
+
 ## 5 Decision latch
 
 The master input pair of `cml_latch` has its own tail and no clock device, so it works at the 1.13 V output common
@@ -588,6 +596,27 @@ end. With the two MIM capacitors replaced by fixed ones, the probe's locked corn
 failures, entry 47). A pfet gate capacitor in place of `xcca`, tied like the input pair, spread the probe's corners
 over 10 ps (16 um) and 12.9 ps (8 um). The converter was withdrawn for its mismatch and wake-up (section 11.4), so
 these cases describe that attempt; the circuits now in `cells/` were run at the crossed corners again (section 9.1.2).
+
+### 9.1.2 The circuits now in cells
+
+The circuits of the clean-clone run of `940beb1` (those of `41bdb3c`, extracted core) were run at the crossed
+corners on 2026-12-20: the eight block benches and `polarity` with `make crossed` (`build/crossed/blocks` and
+`build/crossed/polarity`), and `offset` in both modes with `signoff sim benches/crossed.toml offset --at flip=0,1
+--samples 0` (`build/crossed/offset_all`). `startup` and `wakeup` were not run again. No block run had a failed
+operating point, every block bench ran, `block_core` made no wrong decision at any crossed corner, and `polarity`
+made none either. The crossed columns give the flip points after a lagging and after a leading strobe. The locked
+columns give the row's figure from the clean-clone run of `940beb1`, the flip point of larger magnitude.
+
+| Figure | Typical | Slow | Fast | ss_cold_rlow | ff_hot_low | ff_hot_high | tt_cold_high |
+|---|---|---|---|---|---|---|---|
+| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Flip point, in-phase (ps) | 0.87 | 1.47 | 0.99 | 1.26, 0.59 | 1.14, 0.17 | 0.34, 0.96 | 0.86, 0.59 |
+| Flip point, out-of-phase (ps) | 0.39 | 1.54 | -1.13 | 0.05, -0.60 | -0.25, -1.21 | **-4.30, -3.68** | -0.84, -1.09 |
+
+Only `ff_hot_high` misses the specification's 3 ps, out-of-phase, at -4.30 ps. The balance capacitor that follows
+the MIM corner is the cause (section 9.3). At `ss_cold_rlow` out-of-phase, the settling figure printed `nan`: its
+search ended without a measured slope from runs whose figures agree with their decisions. That figure is not a row.
+The case stands on the list of open items.
 
 ### 9.2 Block benches
 
