@@ -9,7 +9,7 @@ CORNERS  := typical,slow,fast
 CROSSED  := ss_cold_rlow,ff_hot_low,ff_hot_high,tt_cold_high
 SKEWS    := -20,-5,5,20
 
-.PHONY: all setup stimulus gds demo test unit signoff blocks crossed lanes accuracy budget clean
+.PHONY: all setup stimulus gds demo test unit signoff blocks crossed lanes accuracy budget datasheet clean
 
 all: stimulus
 
@@ -45,9 +45,9 @@ gds:
 doc/skew_core_layout.png: layout/png.py gds
 	klayout -zz -r layout/png.py
 
-# whole detector at typical over a default skew sweep, both modes
+# whole detector at typical over a default skew sweep, both modes, each decision printed as lead or lag
 demo: setup stimulus gds
-	signoff sim signoff/measureskew.toml polarity --corner typical --at skew_ps=$(SKEWS) --at flip=0,1
+	signoff sim signoff/measureskew.toml polarity --corner typical --at skew_ps=$(SKEWS) --at flip=0,1 | python3 benches/demo.py
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -73,13 +73,25 @@ crossed: setup stimulus gds
 	signoff sim benches/crossed.toml $(BLOCKS) $(CORE_BLOCKS) --corner $(CROSSED) -j 2 --out build/crossed/blocks
 	signoff sim benches/crossed.toml polarity --corner $(CROSSED) --at skew_ps=5,-5 --at flip=0,1 -j 2 --out build/crossed/polarity
 
-# the offset search with a 2 ps step cap and reltol 1e-5, against the figure of a normal run
+# the offset search with a 2 ps step cap and reltol 1e-5, against the figure of a normal run; and three
+# mismatch samples searched to 0.05 ps, against their figures interpolated inside a 2.1 ps bracket
 accuracy: setup gds
 	SKEW_SEARCH_STEP_PS=2 SKEW_SEARCH_RELTOL=1e-5 signoff sim signoff/measureskew.toml offset --corner slow,typical --at flip=0,1 --samples 0 --out build/accuracy
+	signoff sim signoff/measureskew.toml offset --corner typical --at flip=0,1 --samples 3 --out build/accuracy/samples
+	SKEW_SEARCH_SAMPLE_FULL=1 signoff sim signoff/measureskew.toml offset --corner typical --at flip=0,1 --samples 3 --out build/accuracy/samples_full
 
 # every lane in both modes at every corner, too long for CI; its results go in the design notes
 lanes: setup stimulus gds
 	signoff sim signoff/measureskew.toml function_lanes --corner $(CORNERS)
+
+# results and run-time tables of README.md and the datasheet, and the datasheet's plots, from the folders that
+# make test left; RUN names that run in the text, for example RUN="the clean-clone run of commit abc1234"
+datasheet:
+	@test -n "$(RUN)" || { echo "error: name the run, for example make datasheet RUN=\"the run of commit abc1234\"" >&2; exit 1; }
+	@/usr/bin/python3 -c "import matplotlib" 2>/dev/null || { apt-get update -q >/dev/null && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-matplotlib >/dev/null; }
+	/usr/bin/python3 doc/plots.py build/signoff/measureskew
+	python3 doc/results.py "$(RUN)" build/signoff/measureskew build/signoff/skew_core
 
 clean:
 	rm -rf build

@@ -42,10 +42,13 @@ SAMPLE_WARMUP_STROBES = 3      # the same for a mismatch sample, whose residue i
 SETTLE_PAIRS = 6               # history and test pairs of the settling run
 WINDOW_PS = 50.0               # searched skews lie within this much of zero
 TOLERANCE_PS = 0.05            # bracket width at which a search ends
-SAMPLE_TRIALS = 4              # a mismatch sample tries this many skews a transient, one strobe after another
-SAMPLE_SPAN_PS = 12.0          # its first trials stand this far apart, centred on zero
+SAMPLE_COARSE = 4              # a mismatch sample first tries this many skews one strobe after another
+SAMPLE_SPAN_PS = 12.0          # 12 ps apart, centred on zero, to find where its flip point lies
+SAMPLE_TRIALS = 2              # then this many skews of each history a transient, each behind its history strobe
 SAMPLE_TOLERANCE_PS = 2.1      # its search ends on a bracket this wide, and the zero is interpolated inside
+SAMPLE_FULL = bool(os.environ.get("SKEW_SEARCH_SAMPLE_FULL"))       # a sample searched as a nominal run, for make accuracy
 SAMPLE_STEP_PS = 2.0           # its second row of trials stands this far apart about the expected zero
+SAMPLE_MIN_SLOPE = 5e-3        # V/ps: a figure with less slope than this is taken as saturated
 RIPPLE_TOLERANCE_PS = 0.2      # bracket width at which a search of the ripple bench ends
 MAX_RUNS = 16                  # transients for one search, the two window ends included
 READ_AFTER = 1.60e-9           # slave output read this long after the latch clock crosses, once it holds
@@ -67,28 +70,30 @@ class Pattern:
 
     A warm-up transient starts from the operating point with every pin at its low level (the DQ pin high
     out-of-phase), has no test strobe, and writes its state SNAPSHOT_LEAD ahead of where its next rising
-    ramp would start. A search transient starts from that state.
+    ramp would start. A search transient starts from that state. A transient with warm strobes starts from
+    the operating point too, writes its state after those strobes, and goes on to its test strobes.
     """
 
     flip: int
     skews: list            # ps, one for each strobe
     tests: list            # indices of the test strobes
     warmup: bool = False
+    warm: int = 0          # leading strobes that warm up, in a transient that then tests
 
     @property
     def snapshot(self):
-        return not self.warmup
+        return not (self.warmup or self.warm)
 
     @property
     def first_rise(self):
-        return FIRST_RISE if self.warmup else SNAPSHOT_LEAD
+        return SNAPSHOT_LEAD if self.snapshot else FIRST_RISE
 
     def crossing(self, strobe):
         return crossing(strobe, self.first_rise)
 
     @property
     def state_time(self):
-        return self.first_rise + len(self.skews) * PERIOD - SNAPSHOT_LEAD
+        return self.first_rise + (self.warm or len(self.skews)) * PERIOD - SNAPSHOT_LEAD
 
     @property
     def stop(self):
@@ -203,9 +208,13 @@ def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=
                   f"stop when time = {pattern.state_time * 1e12:.1f}p", "run", "wrnodev state.ic", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    lines += [f".tran {MAX_STEP_PS:g}p {pattern.stop * 1e12:.1f}p",
+    # The state holds every node voltage, so the transient starts from it as it stands (uic) and no operating
+    # point is solved, which saves about a fifth of each run.
+    start = [f"stop when time = {pattern.state_time * 1e12:.1f}p", "run", "wrnodev state.ic", "resume"] \
+        if pattern.warm else ["run"]
+    lines += [f".tran {MAX_STEP_PS:g}p {pattern.stop * 1e12:.1f}p" + (" uic" if state else ""),
               f".save v({master_p}) v({master_n}) v({clock_p}) v({clock_n}) v(xdut.qp) v(xdut.qn)",
-              ".control", "run",
+              ".control", *start,
               f"let master = v({master_p}) - v({master_n})",
               f"let clock = v({clock_p}) - v({clock_n})",
               "let slave = v(xdut.qp) - v(xdut.qn)"]
@@ -229,6 +238,10 @@ def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=
 
 class RunFailed(Exception):
     pass
+
+
+class NotMonotonic(RunFailed):
+    """One history gave lead at a skew above one that it gave lag, or both decisions at one skew."""
 
 
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector")
@@ -280,12 +293,12 @@ class Simulator:
         place.mkdir(parents=True, exist_ok=True)
         if pattern.snapshot and not self.state:
             raise RunFailed("a transient from a warm-up state came before any warm-up")
-        state = None if pattern.warmup else self.state
+        state = self.state if pattern.snapshot else None
         text = self.run(place, deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors, state))
 
         # The transient's own operating point can fail where a plain .op converges in source stepping (the
         # extracted core at the slow corner), so the warm-up is then run again from that solution.
-        if pattern.warmup and check_op.failure(text):
+        if not pattern.snapshot and check_op.failure(text):
             solved = place / "op"
             solved.mkdir(exist_ok=True)
             check_log(self.run(solved, deck(pattern, self.netlist, self.header, self.capture, ripple, aggressors,
@@ -297,12 +310,14 @@ class Simulator:
             print(f"run {self.count}: the transient's operating point failed, so the warm-up starts from the "
                   f"solution of a separate .op", file=self.log, flush=True)
         check_log(text)
-        if pattern.warmup:
+        if not pattern.snapshot:
             if not (place / "state.ic").is_file():
                 raise RunFailed(f"the warm-up in {place} wrote no state")
             self.state = place / "state.ic"
-            print(f"run {self.count}: warm-up, flip={pattern.flip}, {len(pattern.skews)} strobes at {pattern.skews[0]:+g} ps",
+            strobes = pattern.warm or len(pattern.skews)
+            print(f"run {self.count}: warm-up, flip={pattern.flip}, {strobes} strobes at {pattern.skews[0]:+g} ps",
                   file=self.log, flush=True)
+        if pattern.warmup:
             return []
         names = [f"{kind}_{index}" for index in range(len(pattern.tests)) for kind in ("clock", "master", "slave")]
         values = parse(text, names)
@@ -346,7 +361,7 @@ class Search:
             return None
         low, high = max(leads), min(lags)
         if low[0] >= high[0]:
-            raise RunFailed(f"the decisions are not monotonic in skew: lead at {low[0]:+.4f} ps, lag at {high[0]:+.4f} ps")
+            raise NotMonotonic(f"the decisions are not monotonic in skew: lead at {low[0]:+.4f} ps, lag at {high[0]:+.4f} ps")
         return low, high
 
     def next(self):
@@ -431,18 +446,31 @@ class Search:
         self.done = bracket is not None and bracket[1][0] - bracket[0][0] < self.tolerance
 
 
-    def spread(self, count):
-        """count trial skews for one run: a wide row first, then a row 1 ps apart about the expected zero."""
+    def spread(self, count, spacing=SAMPLE_STEP_PS):
+        """count trial skews for one run: a first row spacing apart about start, then a row SAMPLE_STEP_PS
+        apart about the expected zero."""
         centre = (count - 1) / 2
         if not self.points:
-            return [(index - centre) * SAMPLE_SPAN_PS for index in range(count)]
+            return [min(max(self.start + (index - centre) * spacing, -WINDOW_PS), WINDOW_PS) for index in range(count)]
         bracket = self.bracket()
         if bracket is None:
             skew, _, lead = max(self.points) if self.points[0][2] else min(self.points)
             if abs(skew) >= WINDOW_PS:
                 raise WindowEdge(f"the decision at {skew:+.2f} ps, the window's edge, was {'lead' if lead else 'lag'}")
-            step = SAMPLE_SPAN_PS if lead else -SAMPLE_SPAN_PS
-            return [min(max(skew + step * (index + 1), -WINDOW_PS), WINDOW_PS) for index in range(count)]
+            sign = 1 if lead else -1
+            # a row about the secant's zero where the figure still has slope, so that the next run brackets it
+            near = sorted(self.points, key=lambda point: sign * point[0])[-2:]
+            if len(near) == 2 and near[0][0] != near[1][0]:
+                (skew0, figure0, _), (skew1, figure1, _) = near
+                slope = (figure1 - figure0) / (skew1 - skew0)
+                if slope < -SAMPLE_MIN_SLOPE:
+                    root = skew1 - figure1 / slope
+                    centre = root if sign * (root - skew) > SAMPLE_STEP_PS / 2 else skew + sign * SAMPLE_STEP_PS / 2
+                    return [min(max(centre + (index - (count - 1) / 2) * SAMPLE_STEP_PS, -WINDOW_PS), WINDOW_PS)
+                            for index in range(count)]
+            # else one trial just past the last decision and the rest a span apart beyond it
+            steps = [SAMPLE_STEP_PS] + [SAMPLE_SPAN_PS * index for index in range(1, count)]
+            return [min(max(skew + sign * step, -WINDOW_PS), WINDOW_PS) for step in steps]
         (low, f_low, _), (high, f_high, _) = bracket
         root = low + (high - low) * max(f_low, 1e-6) / (max(f_low, 1e-6) - min(f_high, -1e-6))
         margin = 0.01 * (high - low)
@@ -514,24 +542,30 @@ def search(simulate, flip, histories, ripple=None, aggressors=True, seeds=None, 
            tolerance=TOLERANCE_PS):
     """Flip points of the test strobes of one pattern; histories holds the history skew before each test.
 
-    seeds gives each search a (start, slope) from an earlier search. With trials, one search takes that
-    many test strobes a run, one after another behind a single history strobe. Returns one flip point in ps
-    for each search, the searches themselves and the number of runs; raises WindowEdge if a search left its
-    window.
+    seeds gives each search a (start, slope) from an earlier search. With trials, each search tries that
+    many skews a transient, each behind its own history strobe, and ends on a bracket of SAMPLE_TOLERANCE_PS.
+    Returns one flip point in ps for each search, the searches themselves and the number of runs; raises
+    WindowEdge if a search left its window, and NotMonotonic if one history decided against the order of
+    the skews.
     """
-    searches = [Search(start=start, slope=slope, tolerance=tolerance)
-                for start, slope in (seeds or [(0.0, 0.0)] * len(histories))]
     if trials:
-        searches = [Search(tolerance=SAMPLE_TOLERANCE_PS)]
-    warm_up(simulate, flip, histories, ripple, aggressors, warmup)
-    runs = 1
+        start, runs = locate(simulate, flip, histories[0], aggressors, warmup)
+        searches = [Search(start=start, tolerance=SAMPLE_TOLERANCE_PS) for _ in histories]
+    else:
+        warm_up(simulate, flip, histories, ripple, aggressors, warmup)
+        runs = 1
+        searches = [Search(start=start, slope=slope, tolerance=tolerance)
+                    for start, slope in (seeds or [(0.0, 0.0)] * len(histories))]
     while not all(each.done for each in searches):
         if runs == MAX_RUNS:
             raise RunFailed(f"the search did not close within {MAX_RUNS} runs")
         if trials:
-            trial = [round(skew, 4) for skew in searches[0].spread(trials)]
-            owners = [searches[0]] * trials
-            transient = Pattern(flip, [histories[0], *trial], list(range(1, trials + 1)))
+            # the open searches take turns, trial by trial, so each history strobe precedes one test
+            open_searches = [(each, history) for each, history in zip(searches, histories) if not each.done]
+            rows = [[round(skew, 4) for skew in each.spread(trials)] for each, _ in open_searches]
+            owners = [each for _ in range(trials) for each, _ in open_searches]
+            trial = [row[index] for index in range(trials) for row in rows]
+            transient = pattern(flip, [history for _ in range(trials) for _, history in open_searches], trial)
         else:
             trial = [round(each.next(), 4) if not each.done else each.bracket()[0][0] for each in searches]
             owners = searches
@@ -555,30 +589,56 @@ def environment():
     return folder, netlist, header
 
 
+def locate(simulate, flip, history, aggressors, warmup):
+    """Where a mismatch sample's flip point lies, from rows of SAMPLE_COARSE skews one strobe after another.
+
+    Far from the flip point a decision does not depend on the one before it, so these trials need no history
+    strobe of their own. They only place the first paired row, and bracket no search. The first row follows
+    the warm-up strobes in the same transient, which writes the state that the later ones start from.
+    """
+    coarse = Search(tolerance=float("inf"))
+    runs = 0
+    while not coarse.done:
+        if runs == MAX_RUNS:
+            raise RunFailed(f"the search did not close within {MAX_RUNS} runs")
+        row = [round(skew, 4) for skew in coarse.spread(SAMPLE_COARSE, SAMPLE_SPAN_PS)]
+        warm = 0 if runs else warmup
+        skews = [history] * warm + [history, *row]
+        results = simulate(Pattern(flip, skews, list(range(warm + 1, len(skews))), warm=warm), None, aggressors)
+        runs += 1
+        for skew, (figure, slave) in zip(row, results):
+            coarse.take(skew, figure, slave > 0)
+    # an end whose figure disagrees with its decision lies in the strip next to the flip point, so the zero of
+    # the figures is kept a little inside the bracket
+    (low, f_low, _), (high, f_high, _) = coarse.bracket()
+    root = low + (high - low) * f_low / (f_low - f_high) if f_low != f_high else (low + high) / 2
+    return min(max(root, low + SAMPLE_STEP_PS / 4), high - SAMPLE_STEP_PS / 4), runs
+
+
 def offset_bench(simulate, flip, sample, log=sys.stdout):
     """Flip point after a lagging and after a leading strobe; the one of larger magnitude is the offset.
 
-    A mismatch sample tries four skews a transient, one strobe after another behind a lagging strobe, from
-    a shorter warm-up: the band between the two histories is a property of the latch (0.3 ps or less now)
-    that moves the mean of the samples and not their spread.
+    A mismatch sample searches both from a shorter warm-up, several history and test pairs a transient, and
+    ends on a wider bracket, inside which the zero of the latch figure is interpolated.
     """
+    histories = [HISTORY_PS, -HISTORY_PS]
     try:
         if sample:
-            flips, searches, runs = search(simulate, flip, [HISTORY_PS], aggressors=False, trials=SAMPLE_TRIALS,
-                                           warmup=SAMPLE_WARMUP_STROBES)
+            flips, searches, runs = search(simulate, flip, histories, aggressors=False,
+                                           trials=0 if SAMPLE_FULL else SAMPLE_TRIALS, warmup=SAMPLE_WARMUP_STROBES)
         else:
-            flips, searches, runs = search(simulate, flip, [HISTORY_PS, -HISTORY_PS], aggressors=False)
+            flips, searches, runs = search(simulate, flip, histories, aggressors=False)
     except WindowEdge as edge:
         print(f"offset: {edge}, so the flip point lies outside +-{WINDOW_PS:g} ps", file=log)
         return {"offset_ps": 10 * WINDOW_PS, "offset_abs_ps": 10 * WINDOW_PS}
-    figures = {"after_lag_ps": flips[0]}
-    worst = flips[0]
+    except NotMonotonic as crossed:
+        print(f"offset: {crossed} after one history, so the detector has no single flip point there", file=log)
+        return {"offset_ps": 10 * WINDOW_PS, "offset_abs_ps": 10 * WINDOW_PS}
+    figures = {"after_lag_ps": flips[0], "after_lead_ps": flips[1], "hysteresis_ps": flips[1] - flips[0]}
     if not sample:
-        figures["after_lead_ps"] = flips[1]
-        figures["hysteresis_ps"] = flips[1] - flips[0]
         figures["settle_ps"] = settling(simulate, flip, flips[0], searches[0].measured_slope())
         runs += 1
-        worst = max(flips, key=abs)
+    worst = max(flips, key=abs)
     figures |= {"offset_ps": worst, "offset_abs_ps": abs(worst), "runs": runs}
     return figures
 

@@ -25,10 +25,13 @@ vexpected expected 0 {lead_expected}
 .ic v(xdut.adqs)={vdd/2}
 
 .tran 25p 160n
-.save v(capq) v(vccd) v(expected) v(xdut.vref) v(lead) v(strobe)
+.save v(capq) v(vccd) v(expected) v(xdut.vref) v(lead) v(strobe) i(vdda)
 
 .control
 run
+
+* waveforms for the datasheet's wake-up plot
+wrdata wakeup.csv -i(vdda) v(xdut.vref) v(strobe) v(capq)
 let threshold = v(vccd)[0] / 2
 let wanted = v(expected)[0]
 

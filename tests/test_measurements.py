@@ -83,7 +83,42 @@ def test_offset_finds_a_known_flip_point(flip_true):
 def test_offset_sample_finds_a_known_flip_point(flip_true):
     figures = skew_search.offset_bench(stand_in([flip_true]), 1, sample=True, log=io.StringIO())
     assert figures["offset_ps"] == pytest.approx(flip_true, abs=0.03)
-    assert "hysteresis_ps" not in figures
+    assert figures["hysteresis_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("centre, worst", [(4.6, 5.45), (-4.6, -5.45)])
+def test_offset_sample_puts_a_history_strobe_before_every_test(centre, worst):
+    # the decision remembers the strobe before it: after a lead the flip point sits 0.85 ps lower
+    simulate = stand_in([centre], band=-1.7)
+    figures = skew_search.offset_bench(simulate, 0, sample=True, log=io.StringIO())
+    assert figures["after_lag_ps"] == pytest.approx(centre + 0.85, abs=0.05)
+    assert figures["after_lead_ps"] == pytest.approx(centre - 0.85, abs=0.05)
+    assert figures["hysteresis_ps"] == pytest.approx(-1.7, abs=0.1)
+    assert figures["offset_ps"] == pytest.approx(worst, abs=0.05)
+    # after one coarse row behind the warm-up strobes, every test strobe follows a history strobe of its own
+    coarse, *paired = simulate.calls
+    assert coarse.warm == skew_search.SAMPLE_WARMUP_STROBES and len(coarse.tests) == skew_search.SAMPLE_COARSE
+    assert paired and not any(trial.warm or trial.warmup for trial in paired)
+    for trial in paired:
+        assert all(abs(trial.skews[strobe - 1]) == skew_search.HISTORY_PS for strobe in trial.tests)
+
+
+def test_offset_sample_that_decides_both_ways_after_one_history_fails_and_says_why():
+    # within each transient the flip point sits 3 ps low for the first half of the tests and 3 ps high for
+    # the second, so after one history the second row of trials reads lag at -1 ps and lead at +1 ps
+    def simulate(pattern, ripple=None, aggressors=True):
+        count = len(pattern.tests)
+        results = []
+        for index, strobe in enumerate(pattern.tests):
+            flip_point = -3.0 if index < count / 2 else 3.0
+            skew = pattern.skews[strobe]
+            results.append((0.3 * math.tanh(0.1 * (flip_point - skew)), 1.0 if skew < flip_point else -1.0))
+        return results
+
+    log = io.StringIO()
+    figures = skew_search.offset_bench(simulate, 0, sample=True, log=log)
+    assert figures["offset_abs_ps"] > 4.0
+    assert "not monotonic" in log.getvalue() and "history" in log.getvalue()
 
 
 @pytest.mark.parametrize("drift", [0.05, -0.12])
@@ -168,6 +203,18 @@ def ripple_phase(text, time):
     source = re.search(r"(?m)^bvdda vdda 0 v=\{vdd\} \+ \S+ \* sin\((\S+) \* time \+ (\S+)\)(.*)$", text)
     omega, phase = float(source[1]), float(source[2])
     return math.degrees(omega * time + phase) % 360, "min(1, max(0, (time - 0.5n) / 2n))" in source[3]
+
+
+def test_sample_transient_writes_its_state_after_its_warm_strobes():
+    warm = skew_search.Pattern(1, [60.0] * 4 + [-18.0, -6.0, 6.0, 18.0], [4, 5, 6, 7], warm=3)
+    text = skew_search.deck(warm, NETLIST, "header.spice", "capture.spice")
+    state_time = skew_search.FIRST_RISE + 3 * skew_search.PERIOD - skew_search.SNAPSHOT_LEAD
+    assert f"stop when time = {state_time * 1e12:.1f}p" in text
+    assert text.index("wrnodev state.ic") < text.index("resume") < text.index("meas tran master_0")
+    assert " uic" not in text and "meas tran master_3" in text
+    later = skew_search.pattern(1, [60.0, -60.0], [2.0, 2.0])
+    assert re.search(r"(?m)^\.tran \S+ \S+ uic$", skew_search.deck(later, NETLIST, "header.spice", "capture.spice",
+                                                                 state="state.ic"))
 
 
 def test_ripple_warm_up_fades_in_and_the_search_continues_its_phase():
@@ -395,3 +442,25 @@ def test_function_reads_expect_lead_for_negative_skew(lanes):
 @pytest.mark.parametrize("lanes", LANE_SETS)
 def test_function_stimulus_is_committed_as_generated(lanes):
     assert (BENCHES / function_stimulus.FILES[lanes]).read_text() == function_stimulus.generate(lanes)
+
+
+# ----------------------------------------------------------------------------
+# Demonstration: captured levels read as lead or lag
+# ----------------------------------------------------------------------------
+
+import demo  # noqa: E402
+
+
+def test_demo_reads_each_captured_level_as_lead_or_lag():
+    text = ("polarity slow flip=1.0 skew_ps=-5.0: q1=1.61, q2=1.6, q3=0.02, q4=1.62, errors=1\n"
+            "polarity slow flip=0.0 skew_ps=20.0: q1=1e-5, q2=2e-5, q3=0.9, q4=0.7, errors=0\n")
+    found = demo.decisions(text, {"slow": 1.62})
+    assert found == [("slow", -5.0, 1, [True, True, False, True], 1), ("slow", 20.0, 0, [False, False, True, False], 0)]
+
+
+def test_demo_fails_on_a_garbled_line():
+    with pytest.raises(KeyError):
+        demo.decisions("polarity typical flip=1.0 skew_ps=5.0: q1=0.1, errors=0\n", {"typical": 1.8})
+    done = subprocess.run([sys.executable, str(BENCHES / "demo.py")], input="nothing here\n", capture_output=True,
+                          text=True)
+    assert done.returncode != 0

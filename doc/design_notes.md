@@ -504,8 +504,40 @@ reached 95% of its high level, which is continuous and carries the sign of the d
 variant) closes it to 0.05 ps. Where the figure disagrees with the decision (within about 0.05 ps of the flip point
 at the slow corner, where the regeneration is slow), the search steps across that strip and then halves the
 bracket. On the extracted core at the slow corner that strip is up to 0.6 ps wide, so once two runs of a search
-have disagreed, the bracket is halved on the decisions alone; a search may take 16 transients. A mismatch sample
-tries four skews a transient and ends on a bracket of 2.1 ps, inside which the figure is interpolated.
+have disagreed, the bracket is halved on the decisions alone; a search may take 16 transients.
+
+A mismatch sample searches its flip points after a lag and after a lead as the nominal search does, each test strobe
+behind a history strobe of its own, but ends on a bracket of 2.1 ps, inside which the zero of the figure is
+interpolated. Its first transient runs three warm-up strobes, writes its state, and goes on to a coarse row of four
+skews 12 ps apart (-18, -6, +6 and +18 ps), one strobe after another behind one history strobe. Far from the flip
+point a decision does not depend on the one before it, so this row only places the next one and brackets no search.
+Each later transient starts from the state and holds two history and test pairs of each open search, 2 ps apart
+about the expected zero. Most samples close in two transients of 8 strobes each. Before this, a sample tried four
+skews one strobe after another behind a single history strobe, so its figure was the flip point after a lag alone,
+and one sample read lead and lag at one skew (design failures, entry 49).
+
+The interpolation inside the 2.1 ps bracket was checked against a full search of the same samples to 0.05 ps
+(`SKEW_SEARCH_SAMPLE_FULL=1`, the nominal search from the same 3-strobe warm-up), samples 1 to 3 of each mode at
+typical on the extracted core (run folders `s_d` and `s_full`, 2026-12-20, `signoff sim` with the search of this
+section). The next table gives the offset figure of each sample both ways.
+
+| Sample | In-phase, bracket (ps) | In-phase, full search (ps) | Out-of-phase, bracket (ps) | Out-of-phase, full search (ps) |
+|---|---|---|---|---|
+| 1 | 5.28 | 5.08 | -1.83 | -2.25 |
+| 2 | 6.15 | 6.63 | 6.23 | 6.58 |
+| 3 | -7.06 | -6.94 | -3.16 | -3.09 |
+
+The two differ by -0.48 to +0.42 ps, 0.31 ps rms, because the zero of the latch figure lies up to about 0.5 ps from
+the flip point of the decisions (the strip where the figure and the decision disagree), and the interpolation
+reads the figure. In
+quadrature with a sigma of about 7 ps that adds under 0.01 ps, so the 2.1 ps bracket stays. The flip points after
+a lead and after a lag of the full searches differ by -0.49 to +0.10 ps (`hysteresis_ps`).
+
+A search transient starts from the warm-up's state with `uic`, because the state holds every node voltage. Without
+`uic` ngspice solved an operating point with those voltages as initial conditions, which took about a fifth of a
+run. One search transient at typical run both ways gave latch figures within 0.11 mV of each other near the flip
+point (about 0.005 ps of skew) and within 0.22 mV far from it, and the nominal in-phase flip point at typical moved from 0.8729 to 0.8724 ps (run folders `s_base` and
+`s_new`, 2026-12-20).
 
 A mismatch sample's warm-up was cut from 6 to 3 strobes, because what a short warm-up leaves unsettled is the
 attenuators' common tail, which moves every sample alike and so the mean and not the spread. Samples 1 to 4 at

@@ -557,3 +557,22 @@ The converter of commit `41bdb3c` is back in `cells/`. The analysis of entries 4
 fix that does not cost matching: more current in the sinks (section 11.2). That fix needs about 0.4 mA, which the
 6 mA active-current row does not leave without savings elsewhere.
 
+
+## 49 A mismatch sample read its flip point after a lag only
+
+A mismatch sample tried four skews one strobe after another behind a single history strobe, so only the first test
+strobe had the history that the search set, and each later one followed the decision of the trial before it. The
+sample's figure was therefore the flip point after a lag alone, where the nominal figure is the larger of the flip
+points after a lead and after a lag. In-phase sample 2 at typical tested +6.12 ps twice in a row and read lead after
+the +60 ps history strobe and lag after the first +6.12 ps strobe, so the search stopped with "decisions are not
+monotonic in skew" and the sample gave no figure (clean-clone runs of commits `41bdb3c` and `c884d8c`). Its band
+between the two histories is about 0.5 ps, against the 0.3 ps that the search had assumed.
+
+A sample now places its flip point with one coarse row of four skews 12 ps apart, which follows its three warm-up
+strobes in the same transient, and then searches after a lag and after a lead with history and test pairs, two of
+each history a transient, until each bracket is 2.1 ps wide. The coarse row brackets no search, because a trial
+there follows another trial. `offset` prints `after_lag_ps`, `after_lead_ps` and `hysteresis_ps` for every sample,
+and a sample fails only where one history gives lead at a skew above one at which it gave lag; it then prints a
+figure of 500 ps, which fails the row, and says why. The known-answer tests
+`test_offset_sample_puts_a_history_strobe_before_every_test` and
+`test_offset_sample_that_decides_both_ways_after_one_history_fails_and_says_why` fail on the earlier search.
