@@ -9,13 +9,13 @@ CORNERS  := typical,slow,fast
 CROSSED  := ss_cold_rlow,ff_hot_low,ff_hot_high,tt_cold_high
 SKEWS    := -20,-5,5,20
 
-.PHONY: all setup stimulus gds demo test unit signoff blocks crossed lanes accuracy budget datasheet clean
+.PHONY: all setup stimulus gds sequencer demo test unit signoff blocks crossed lanes accuracy budget datasheet clean
 
 all: stimulus
 
 # tools of the machine image, and the Python packages the tests import
 setup:
-	@for tool in ngspice signoff python3 magic; do \
+	@for tool in ngspice signoff python3 magic iverilog vvp yosys openroad sta klayout; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
 	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest==9.2.0 \
 	  || { echo "pip refused pytest; installing Debian's python3-pytest" >&2; \
@@ -29,6 +29,21 @@ stimulus: benches/function_lanes_stimulus.inc
 
 benches/function_stimulus.inc benches/function_lanes_stimulus.inc &: benches/function_stimulus.py
 	python3 $<
+
+# synthesised sequencer for the function bench, from the stock flow's synthesis, rebuilt on every call
+SEQUENCER    := build/sequencer
+CELL_VERILOG := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ORFS         := $(or $(FLOW_HOME),/opt/orfs/flow)
+
+sequencer:
+	rm -rf $(SEQUENCER)
+	mkdir -p $(SEQUENCER)
+	env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -C $(ORFS) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(SEQUENCER) NUM_CORES=1 synth > $(SEQUENCER)/synth.log 2>&1 \
+	  || { tail -20 $(SEQUENCER)/synth.log >&2; echo "error: rtl/sequencer.sv did not synthesise" >&2; exit 1; }
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.05 -s sequencer_cosim -o $(SEQUENCER)/sequencer.vvp \
+	  rtl/sequencer_cosim.v $(SEQUENCER)/results/sky130hd/sequencer/base/1_2_yosys.v \
+	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 # core layout from Magic's device generators, rebuilt on every call (a few
 # seconds) so that a patched script is never judged by an old GDS
@@ -53,12 +68,12 @@ demo: setup stimulus gds
 # Tests
 # ----------------------------------------------------------------------------
 
-test: gds unit signoff
+test: gds sequencer unit signoff
 
 unit: setup stimulus
 	python3 -m pytest -q tests
 
-signoff: setup stimulus gds
+signoff: setup stimulus gds sequencer
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -3,7 +3,8 @@
 # function_stimulus.py    pin waveforms and reads of the function bench
 # ----------------------------------------------------------------------------
 """Writes the stimulus of the function benches: lanes 0 and 7 (function_stimulus.inc, in CI) and every lane
-(function_lanes_stimulus.inc, make lanes), each in both modes at +20 and -20 ps."""
+(function_lanes_stimulus.inc, make lanes), each in both modes at +20 and -20 ps. In CI the first lane is held
+from release through the sequencer's ready and its first vote, which the bench checks."""
 
 import functools
 import sys
@@ -21,12 +22,19 @@ READ_AFTER = 1.0e-9            # capture flop output, read one period and this o
 SKEWS_PS = (20.0, -20.0)
 LANES = 8
 CI_LANES = (0, 7)              # the two ends of the multiplexer, one in each group of four
+VOTE_STEP = (0, 0, -20.0)      # in CI, run again after the first lane's steps and held until the vote
+VOTE_HOLD = 98                 # strobes to the end of the vote step: decisions 63 to 94 and two to spare
+WAKE_STROBES = 64              # sequencer: ready on this strobe after release
+VOTE_STROBE = 98               # and vote_valid on this one, for the decisions of strobes 63 to 94
 FILES = {CI_LANES: "function_stimulus.inc", tuple(range(LANES)): "function_lanes_stimulus.inc"}
 
 
 def steps(lanes=CI_LANES):
-    """(flip, lane, skew_ps) in the order the bench visits them, lane by lane."""
-    return [(flip, lane, skew) for lane in lanes for flip in (0, 1) for skew in SKEWS_PS]
+    """(flip, lane, skew_ps) in the order the bench visits them, lane by lane, with the vote step in CI."""
+    plan = [(flip, lane, skew) for lane in lanes for flip in (0, 1) for skew in SKEWS_PS]
+    if lanes == CI_LANES:
+        plan.insert(2 * len(SKEWS_PS), VOTE_STEP)
+    return plan
 
 
 @functools.lru_cache(maxsize=None)
@@ -38,6 +46,8 @@ def schedule(lanes=CI_LANES):
             steps_of += [0] * WARMUP_STROBES
         if index == 0 or lane != plan[index - 1][1]:
             steps_of += [index] * LANE_SETTLE
+        if lanes == CI_LANES and index == 2 * len(SKEWS_PS):
+            steps_of += [index] * (VOTE_HOLD - STROBES_PER_STEP - len(steps_of))
         first = len(steps_of)
         steps_of += [index] * STROBES_PER_STEP
         reads.append(list(range(first + STROBES_PER_STEP - READ_STROBES, first + STROBES_PER_STEP)))
@@ -74,6 +84,25 @@ def pwl(name, node, points):
     lines = [f"{name} {node} 0 pwl("]
     lines += [f"+ {word}" for word in words]
     lines.append("+ )")
+    return lines
+
+
+def sequencer_checks():
+    """Reads of the sequencer at the falling strobe after strobe n of the detector, counted from release: ready
+    from strobe 64 on, and vote_valid for strobe 98 alone, with the vote and count of the vote step."""
+    lead = VOTE_STEP[2] < 0
+    expected = {f"ready_{WAKE_STROBES - 1}": ("ready", False), f"ready_{WAKE_STROBES}": ("ready", True),
+                f"valid_{VOTE_STROBE - 1}": ("vote_valid", False), f"valid_{VOTE_STROBE}": ("vote_valid", True),
+                f"valid_{VOTE_STROBE + 1}": ("vote_valid", False), f"vote_{VOTE_STROBE}": ("vote", lead)}
+    lines, terms = [], []
+    for name, (node, high) in expected.items():
+        strobe = name.rsplit("_", 1)[1]
+        lines.append(f".meas tran {name} find v({node}) when v(strobe)='vdd/2' fall={strobe} td={number(PD_RELEASE)}")
+        terms.append(f"({name} < 0.75*vdd ? 1 : 0)" if high else f"({name} > 0.25*vdd ? 1 : 0)")
+    lines.append(f".meas tran count_{VOTE_STROBE} find v(count) when v(strobe)='vdd/2' fall={VOTE_STROBE} "
+                 f"td={number(PD_RELEASE)}")
+    terms.append(f"(abs(count_{VOTE_STROBE}-{32 if lead else 0}) > 0.5 ? 1 : 0)")
+    lines.append(".meas tran sequencer_errors param='" + " + ".join(terms) + "'")
     return lines
 
 
@@ -119,7 +148,11 @@ def generate(lanes=CI_LANES):
     lines.append("")
     for start in range(0, len(terms), 16):
         lines.append(f".meas tran errors{start // 16} param='{' + '.join(terms[start:start + 16])}'")
-    lines.append(".meas tran errors param='" + " + ".join(f"errors{part}" for part in range((len(terms) + 15) // 16)) + "'")
+    parts = [f"errors{part}" for part in range((len(terms) + 15) // 16)]
+    if lanes == CI_LANES:
+        lines += [""] + sequencer_checks()
+        parts.append("sequencer_errors")
+    lines.append(".meas tran errors param='" + " + ".join(parts) + "'")
 
     # timing on the first lane: latency on its first strobe at -20 ps, and the front-end match in both modes
     lead_step, flip_step = plan.index((0, lanes[0], -20.0)), plan.index((1, lanes[0], 20.0))
