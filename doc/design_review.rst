@@ -54,14 +54,16 @@ belongs to a part that does not exist yet names that part, and the part stands o
      - ``ready`` cannot rise 160 ns after release while ``strobe`` waits for the bias
      - serious
      - ``strobe`` is a ``pd``-gated copy of the DQS pin, so counting starts at release
-     - The sequencer's bench (``logic_bench`` row), which comes with the sequencer; ``block_strobe`` shows the
-       enable one to two periods after release
+     - ``logic_bench`` row: the sequencer's bench around the model checks ``ready`` at exactly 64 periods at
+       several release phases; ``function`` row: the synthesised sequencer beside the transistors raises ``ready``
+       on the 64th strobe with every decision before it right; ``block_strobe`` shows the enable one to two
+       periods after release
    * - R8
      - The whole-circuit run left out the sequencer
      - serious
      - The function bench runs the synthesised sequencer through ``d_cosim``
-     - ``function`` row once the sequencer exists; until then the function bench reads ``lead`` through a kit
-       flip-flop on ``strobe``
+     - ``function`` row at every corner: lane 0 is held from release through ``ready`` and one vote of a known
+       answer (count 32), and a wrong ``ready``, ``vote`` or ``vote_valid`` counts as an error
    * - R9
      - The PMOS converter's common-source node slews on a rising input
      - serious
@@ -256,3 +258,50 @@ are listed as the tables above list theirs.
      - serious
      - A disagreeing run is followed by a step beyond it on the decision's side, doubled each time
      - ``test_search_steps_across_the_strip_before_it_has_a_bracket``
+
+Findings from the review of the corners landing
+===============================================
+
+A clean-clone run of the corners landing was repeated and its benches and records were read against the
+specification. The cases below were found, and are listed as the tables above list theirs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - A mismatch sample tried four skews behind a single history strobe, so its figure was the flip point after
+       a lag alone, and in-phase sample 2 read lead and lag at +6.12 ps and gave no figure (design failures,
+       entry 49)
+     - serious
+     - Each test strobe of a sample follows a history strobe of its own, the flip points after a lead and after a
+       lag are both searched, and the offset is the one of larger magnitude, as in a nominal run. A sample that
+       one history decides both ways prints a failing figure and says why
+     - ``test_offset_sample_puts_a_history_strobe_before_every_test``,
+       ``test_offset_sample_that_decides_both_ways_after_one_history_fails_and_says_why``; ``offset_sigma`` row
+       (30 samples of each mode, each with ``hysteresis_ps``)
+   * - C2
+     - The check of each search against a 2 ps step cap and reltol 1e-5 had never been run, nor the interpolation
+       of a sample inside its 2.1 ps bracket
+     - minor
+     - Both run on the extracted core and recorded in the design notes
+     - ``make accuracy`` (design notes, sections 8 and 12)
+   * - C3
+     - The tolerated duty-cycle difference, the lane-change settling and the block and lane figures of the
+       datasheet came from the schematic core
+     - minor
+     - ``duty``, ``lane_change``, ``make blocks`` and ``make lanes`` run on the extracted core, and the datasheet
+       takes their figures
+     - Design notes, section 12, with the runs named
+   * - C4
+     - The model must be compared with the flip point of larger magnitude after a lead and after a lag, which
+       differ by up to 1 ps, or the ``model`` row compares unlike figures
+     - serious
+     - The model carries both flip points of each mode from its block runs, decides against the one that its own
+       previous decision selects, and reports its offset as ``offset`` does
+     - ``model`` row at every corner, both modes; the model's known-answer tests

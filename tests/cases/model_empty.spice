@@ -1,0 +1,3 @@
+* ----------------------------------------------------------------------------
+* model_empty.spice    stand-in netlist for the model bench tests
+* ----------------------------------------------------------------------------

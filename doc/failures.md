@@ -576,3 +576,13 @@ and a sample fails only where one history gives lead at a skew above one at whic
 figure of 500 ps, which fails the row, and says why. The known-answer tests
 `test_offset_sample_puts_a_history_strobe_before_every_test` and
 `test_offset_sample_that_decides_both_ways_after_one_history_fails_and_says_why` fail on the earlier search.
+
+## 50 The first sequencer missed setup at the slow corner by 2.2 ns
+
+The first, straightforward description of the sequencer missed setup through the stock flow at the slow corner
+(ss_n40C_1v60 with a 5% derate) by 2.2 ns against the 2.5 ns period, because a flip-flop alone takes about 1.3 ns
+from clock to output there, which leaves about three gates between flip-flops. The controls are now
+registered one strobe ahead, the window position is a Johnson counter, the lane-change settling is a shift register,
+and the lead tally is split into units and eights with a registered carry. A vote is therefore reported four strobes
+after its last decision. The flow now closes with 0.088 ns of slack at the slow corner and 0.113 ns at the fast one,
+both in the removal check of the synchronised reset (`flow` bench, run folder `lf`, 2026-12-21).
