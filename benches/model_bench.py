@@ -416,8 +416,10 @@ def noise(flip, folder, netlist, header, slope_mv_ps):
     node = lambda path: skew_search.core_node(netlist_text, path)
     lines = path_deck("model noise: front ends and core at the crossing", flip, netlist, header, True)
     lines = [line + " ac 1" if line.startswith("vdq ") else line for line in lines]
+    # .noise is not supported with KLU, which the transients use
     lines += [
         "vpd  pd   0 0",
+        ".option sparse",
         f".nodeset v({node('xlat.mp')})={{vdd}} v({node('xlat.mn')})={{vdd-0.45}} "
         f"v(xdut.qp)={{vdd}} v(xdut.qn)={{vdd-0.45}}",
         ".control",

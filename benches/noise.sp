@@ -29,6 +29,9 @@ vsel2 sel2 0 {vdd}
 vflip flip 0 {flip*vdd}
 vpd   pd   0 0
 
+* .noise is not supported with KLU, which the transients use
+.option sparse
+
 .tran 10p 6.5n
 
 .control
