@@ -42,6 +42,8 @@ MODEL_WINDOW_PS = 50.0         # model flip points are searched within this
 MODEL_COARSE_PS = 0.5
 MODEL_FINE_PS = 0.01
 NOISE_PAIRS = 400              # history and test pairs of the model's noise check
+RATE_SKEWS_PS = [index * 0.5 for index in range(-16, 17) if index]   # skews of the wrong-decision record
+RATE_STROBES = 200             # strobes at each of them, one after another as in training
 TRANSISTOR_TOLERANCE_PS = 0.1
 
 PARAMETERS = ("DQ_RISE_DELAY_PS", "DQ_FALL_DELAY_PS", "DQS_RISE_DELAY_PS",
@@ -521,6 +523,20 @@ def model_noise(model, flip, flip_ps, sigma_ps):
     return sigma_ps / -statistics.NormalDist().inv_cdf(share)
 
 
+def decision_rate(model, flip):
+    """(skew, share of wrong decisions) at each of RATE_SKEWS_PS, with the model's noise.
+
+    The first strobe at each skew follows the last one at the skew before, so it is not counted.
+    """
+    skews = [skew for skew in RATE_SKEWS_PS for _ in range(RATE_STROBES)]
+    decisions = model(flip, skews)
+    rows = []
+    for index, skew in enumerate(RATE_SKEWS_PS):
+        counted = decisions[index * RATE_STROBES + 1:(index + 1) * RATE_STROBES]
+        rows.append((skew, sum(lead != (skew < 0) for lead in counted) / len(counted)))
+    return rows
+
+
 def model_parameters(flip, blocks):
     """Model parameters of this corner; the other mode's core flip points stay at the model's defaults."""
     mode = "OUT_PHASE" if flip else "IN_PHASE"
@@ -544,6 +560,12 @@ def model_offset(folder, flip, parameters, seed=1):
                "model_offset_ps": max(after_lag, after_lead, key=abs)}
     noisy = Model(folder / "noisy", parameters, seed)
     figures["model_noise_sigma_ps"] = model_noise(noisy, flip, after_lag, parameters["NOISE_SIGMA_PS"])
+
+    # the datasheet's wrong-decision record, too long for transistors
+    rates = decision_rate(noisy, flip)
+    (folder / "decision_rate.csv").write_text("skew_ps,wrong_share\n" + "".join(f"{skew:g},{share:.5f}\n"
+                                                                              for skew, share in rates))
+    figures["model_wrong_share_5ps"] = max(share for skew, share in rates if abs(skew) == 5.0)
     return figures
 
 

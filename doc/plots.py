@@ -73,7 +73,7 @@ def decision_rate(run, target):
     for folder in folders(run, "model"):
         corner = folder.name.split("_")[0]
         flip = int(float(re.search(r"flip_([0-9.]+)", folder.name)[1]))
-        rows = table(folder / "decision_rate.csv", 2)
+        rows = table(folder / "model" / "decision_rate.csv", 2)
         axes[flip].semilogy([row[0] for row in rows], [max(row[1], 1e-4) for row in rows], marker=".", label=corner)
     for flip, axis in enumerate(axes):
         axis.set_title(MODES[flip])

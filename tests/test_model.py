@@ -74,6 +74,16 @@ def test_model_noise_shows_its_sigma(tmp_path):
     assert figures["model_noise_sigma_ps"] == pytest.approx(1.5, rel=0.2)
 
 
+def test_wrong_decision_rate_follows_the_noise(tmp_path):
+    # flip point -1.7 ps after a lag and -3.4 ps after a lead, 1 ps of noise: far from both nothing is wrong,
+    # and at -1 ps, above both, about three in four decisions are lag although the DQ edge leads
+    model = model_bench.Model(tmp_path, QUIET | {"NOISE_SIGMA_PS": 1.0}, seed=3)
+    rates = dict(model_bench.decision_rate(model, 0))
+    assert rates[-8.0] == 0 and rates[8.0] == 0 and rates[3.0] == 0
+    assert rates[-1.0] == pytest.approx(0.75, abs=0.12)
+    assert rates[-6.0] < 0.02
+
+
 def test_model_flip_outside_its_window_says_so(tmp_path):
     model = model_bench.Model(tmp_path, QUIET | {"CORE_FLIP_IN_PHASE_AFTER_LAG_PS": 80.0})
     with pytest.raises(model_bench.WindowEdge):
