@@ -197,7 +197,8 @@ def deck(pattern, netlist, header, capture, ripple=None, aggressors=True, state=
         # pointed at one decision.
         lines.append(f".nodeset v({master_p})={{vdd}} v({master_n})={{vdd-0.45}} v(xdut.qp)={{vdd}} v(xdut.qn)={{vdd-0.45}}")
     if RELTOL:
-        lines.append(f".option reltol={RELTOL}")
+        # at reltol 1e-5 the pin breakpoints closer than 0.1 ps stopped the warm-up with a time step too small
+        lines.append(f".option reltol={RELTOL} minbreak=1e-13")
 
     if solve_only:
         lines += [".control", "op", "wrnodev op.ic", ".endc", ".end"]

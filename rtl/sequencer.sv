@@ -9,7 +9,7 @@
 // in two with a registered carry.
 
 module sequencer #(
-    parameter int LANE_SETTLE = 8
+    parameter int LANE_SETTLE = 11
 ) (
     input  wire        strobe,
     input  wire        pd,

@@ -11,7 +11,7 @@ module tb_sequencer;
     localparam int      WAKE_STROBES = 64;
     localparam int      WINDOW       = 32;
     localparam int      MAJORITY     = 17;
-    localparam int      LANE_SETTLE  = 8;
+    localparam int      LANE_SETTLE  = 11;
     localparam int      LATENCY      = 4;
     localparam int      HISTORY      = 4096;
 

@@ -7,13 +7,26 @@ PDK for a 1.62 to 1.98 V supply and -40 to 85 C. On every rising DQS edge it dec
 leads or lags DQS and reports the decision on `lead`. It compares the edges by time-to-voltage conversion: both are
 attenuated, selected and converted to CML by matched paths, a difference amplifier subtracts them while both are in
 transition, and a CML master-slave latch clocked from a replica of that amplifier resolves the difference. There is
-no flip-flop in the signal path.
+no flip-flop in the signal path and no feedback amplifier in the design. A wake-up and vote sequencer in standard
+cells counts the strobes after power-down release and reports the majority of `lead` over windows of 32 strobes.
 
-## 2 Ports
+The block diagram is shown below.
 
-The top-level subcircuit `measureskew` has the following ports.
+```
+ dq0..dq7 -[attn]x8-[tg_mux8 A]--[lvc A]--[polarity A, flip]--+--[tvc_amp]--[cml_latch]--[cml2cmos]-- lead --+
+ sel[2:0] -----------'                                  |     |       ^ clkp/clkn                           |
+ dqs --[attn]--[tg_mux8 B, lane 0]--[lvc B]--[polarity B]--+--+--[clock_driver, copy of tvc_amp]            |
+ dqs --[strobe: pin stage and clock gate, enable = not pd]-- strobe --------------------------------+      |
+ pd ---[bias: beta multiplier, start-up, vref filter]-- ib to every block, vref                      |      |
+                                                                         [sequencer, sky130_fd_sc_hd]
+                                                                          ready, vote, vote_valid, count
+```
 
-| Port | Direction | Description |
+## 2 Pins
+
+The detector `measureskew` (`cells/measureskew.spice`) has the pins below.
+
+| Pin | Direction | Description |
 |---|---|---|
 | `dq0` .. `dq7` | input | DQ lanes, CMOS levels from 0 to vdda, each loaded by a 100 kohm compensated divider and one pin stage |
 | `dqs` | input | DQS reference, loaded like a DQ lane |
@@ -24,118 +37,159 @@ The top-level subcircuit `measureskew` has the following ports.
 | `strobe` | output | CMOS copy of DQS through a glitch-free clock gate, low in power-down |
 | `vdda`, `vssa` | supply | 1.62 to 1.98 V |
 
-## 3 Operation
+The sequencer `sequencer` (`rtl/sequencer.sv`, on sky130_fd_sc_hd, supplies `vccd` and `vssd` at the vdda level)
+has the pins below.
 
-Skew is the time of the DQ 50% crossing less that of the DQS 50% crossing at the pins. `lead` is high when the skew
-is negative. A decision is made on each rising DQS edge and appears on `lead` after the latency in section 4. The
-capture flip-flop in the benches takes `lead` on the next rising edge of `strobe`, one DQS period later.
+| Pin | Direction | Width | Description |
+|---|---|---|---|
+| `strobe` | input | 1 | clock, from the detector's `strobe` |
+| `pd` | input | 1 | asynchronous power-down, high clears every register |
+| `lead` | input | 1 | decision, from the detector's `lead` |
+| `sel` | input | 3 | lane select, as on the detector |
+| `flip` | input | 1 | mode, as on the detector |
+| `ready` | output | 1 | high from exactly 64 strobe periods after the release of `pd` |
+| `vote` | output | 1 | high when `count` is 17 or more |
+| `vote_valid` | output | 1 | high for one strobe period when `vote` and `count` update |
+| `count` | output | 6 | number of leads in the last window of 32 strobes, 0 to 32 |
 
-After `pd` falls the bias starts, the attenuators settle from the pin average to their mean, and `strobe` starts one
-to two DQS periods after release on a whole pulse.
+## 3 Operating conditions
+
+The detector is specified and verified under the conditions below. The three corners are typical (tt, 1.80 V,
+27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and
+capacitance).
+
+| Condition | Value |
+|---|---|
+| Supply vdda | 1.62 to 1.98 V |
+| Junction temperature | -40 to 85 C |
+| DQ and DQS | 400 MHz (2.5 ns period), 300 ps edges (10% to 90%), from 50 ohm, 0 to vdda |
+| Loads on `lead` and `strobe` | one sky130_fd_sc_hd flip-flop input each |
+| `sel`, `flip` | static during a measurement; see section 5 for a change |
+| Supply ripple | 50 mV peak-to-peak at 100 MHz on vdda (section 4) |
+
+## 4 Electrical characteristics
+
+<!-- results: run -->
+<!-- end of results -->
+The next table gives each figure of the specification over the corners and conditions of its row: the least, the
+worst at the typical corner and the greatest. The source says whether it was simulated on the extracted core (the
+other blocks from their schematics with junction areas and estimated wire loads), the schematic or the model.
+
+<!-- results: characteristics -->
+<!-- end of results -->
+
+The offset is the skew at which the decision flips, with no trim, read in periodic steady state after a warm-up
+transient. Timing noise is an estimate from `.noise` at the crossing operating point over the conversion slope,
+because ngspice has no periodic noise analysis. Each row's status is given in the README.
+
+## 5 Timing
+
+A decision is made on each rising DQS edge and appears on `lead` after a latency from the DQS pin of 779 ps
+(fast) to 1149 ps (slow), 897 ps at typical (`function`, clean-clone run of commit `940beb1`). The sequencer takes
+`lead` on the next rising edge of `strobe` and counts it on the one after.
+
+The next table gives the timing of the detector and the sequencer.
+
+| Parameter | Value | Source |
+|---|---|---|
+| `pd` falling to the first of only correct decisions | section 4, wake-up row | transistors |
+| `strobe` start after `pd` falls | one to two DQS periods, on a whole pulse | `block_strobe` |
+| `ready` after `pd` falls | exactly 64 strobe periods (160 ns) | sequencer bench |
+| Vote window | 32 strobes, `vote_valid` for one period at its end | sequencer bench |
+| Lane-change settling, strobes discarded after a change of `sel` or `flip` | 11 | `lane_change`, section 5.1 |
+| Latency, DQS pin to a settled `lead` | 779 to 1149 ps | `function` |
+
+The wake-up transient at the slow corner, out-of-phase, at -5 ps is shown below: the supply current as the bias
+starts, vref settling, `strobe` starting on a whole pulse and the captured decision.
+
+![Wake-up at the slow corner](wakeup.png)
+
+### 5.1 Lane and mode changes
 
 When `sel` changes, the multiplexer opens every lane gate for about 2.5 ns, sets its nodes to the attenuator mean
-(0.175 vdda) and then closes the new lane. The decisions of the first 8 DQS periods (20 ns) after a change of `sel`
-must be discarded: from the eighth strobe on, the DQ path delay is within 1 ps of its settled value at every
-corner, in both modes (`lane_change`, 2026-12-20, schematic). A lane should not be selected again within about 30 ns
-of being left. A change of `flip` settles within one period. The function bench waits exactly those 8 periods
-after each lane change.
+(0.175 vdda) and then closes the new lane. The DQ path delay is within 1 ps of its settled value from the 9th strobe
+after the change at typical, the 8th at fast and the 11th at slow (`lane_change` on the front end now in the design,
+run folder `lane_change`, 2026-12-20, design notes, section 12.3), so the decisions of the first 11 strobes after a
+change must be discarded. The sequencer restarts its window on a change of `sel` or `flip` and counts no decision
+until 11 strobes have passed, so no vote mixes two lanes. A change of `flip` alone settles within one period. A lane
+should not be selected again within about 30 ns of being left.
 
-A decision leans slightly toward or against the one before it: on the extracted core the flip point after a
-leading strobe and after a lagging strobe differ by -0.69 to +0.99 ps over the corners (`hysteresis_ps` of `offset`, section 4), and `offset`
-reports the one of larger magnitude. The held decision survives a full-scale conversion pulse of either sign from the
-other pair of edges, so the DQ duty cycle may differ from that of DQS by up to 90 ps (3.6% at 400 MHz) at every
-corner in both modes, and by 200 ps at every corner but slow, out-of-phase (`duty`, 72 runs at the three corners,
-2026-12-20, schematic core; not run on the extracted core). Beyond that the front end moves the compared edge by 1.2
-to 2.2 ps for every 100 ps of duty-cycle difference.
+## 6 Mismatch
 
-## 4 Characteristics
+The offset sigma of 30 seeded mismatch samples at typical is given in section 4. Each sample's flip point is searched
+after a lead and after a lag, as in a nominal run, and the one of larger magnitude is its offset. The sigma misses
+its 4 ps limit, and the design notes (section 7) give the budget group by group. The largest shares come from the
+converter's folded-cascode sinks and input pairs, the polarity quads and the latch pairs of the core. The samples of
+the run of section 4 are shown below.
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit `940beb1` on 2026-12-20 (31.6
-minutes), with `skew_core` simulated from its extracted layout (capacitance only) and the other blocks from their
-schematics with junction areas and estimated wire loads. Its circuits are those of commit `41bdb3c`, whose run gave
-the same figures. Flip points are read in periodic steady state. The next
-table gives the worst figure of each row over the three corners.
+![Offset samples](offset_samples.png)
 
-| Row | Limit | Worst | Where | Range over corners and conditions | Status |
-|---|---|---|---|---|---|
-| Wrong decisions, lanes 0 and 7, both modes, 20 ps, typical | 0 | 0 | typical | 0 | met (extracted core) |
-| Wrong decisions, lanes 0 and 7, both modes, 20 ps | 0 | 0 | every corner | 0 | met (extracted core) |
-| Wrong decisions at +5 and -5 ps, both modes | 0 | 0 | every corner | 0 | met (extracted core) |
-| Systematic skew offset | 3 ps | 1.54 ps | slow, out-of-phase | 0.39 to 1.54 ps | met (extracted core) |
-| Skew offset sigma, 30 samples | 4 ps | 7.43 ps | typical, in-phase | 6.70 to 7.43 ps | missed (extracted core) |
-| Skew offset sigma, stretch | 2 ps | 7.43 ps | typical, in-phase | 6.70 to 7.43 ps | missed (stretch, extracted core) |
-| Offset shift, 50 mV at 100 MHz on vdda | 1 ps | 1.15 ps | slow, out-of-phase | 0.13 to 1.15 ps | missed (extracted core) |
-| Timing noise, estimate from .noise | 0.5 ps rms | 1.32 ps rms | slow | 0.86 to 1.32 ps rms | missed (stretch, extracted core) |
-| Power-down release to only correct decisions | 150 ns | 109.0 ns | slow, -5 ps | 39.0 to 109.0 ns | met (extracted core) |
-| Bias start-up, release and supply ramps | 150 ns | 115.4 ns | slow | 82.7 to 115.4 ns | met (extracted core) |
-| Active supply current, typical | 6 mA | 5.93 mA | typical | 5.93 mA | met (extracted core) |
-| Power-down current, fast, 85 C, pins toggling | 5 uA | 1.04 uA | fast | 1.04 uA | met (extracted core) |
-| Wrong decisions of the core alone, +5 and -5 ps, both modes | 0 | 2 | fast, out-of-phase, -5 ps | 0 to 2 | missed (extracted core) |
-| Model against transistors | 1 ps | | | | not built |
-| Sequencer bench, reset, flow and slack | | | | | not built |
+## 7 Decision hysteresis
 
-The offset sigma is that of the printed samples, 29 in-phase (sample 2 failed its search with both decisions at
-one skew) and 30 out-of-phase. The latency from the DQS pin to a settled `lead` was 897 ps (typical), 1149 ps
-(slow) and 779 ps (fast), so `lead` is captured on the next rising edge of `strobe`.
+A decision leans slightly toward or against the one before it. The flip point after a leading strobe and after a
+lagging strobe differ by the `hysteresis_ps` figure of `offset`, and `offset` reports the one of larger magnitude.
+On the schematic core the held decision survived a full-scale conversion pulse of either sign from the other pair
+of edges with the DQ duty cycle 90 ps away from that of DQS at every corner. On the extracted core the `duty` bench
+makes wrong decisions at slow, out-of-phase, +5 ps even at equal duty cycles, where `polarity` at the same corner,
+mode and skew is right, and loses decisions at 200 ps at typical and fast (design notes, section 12.2). The cause is
+not traced, so no tolerated duty-cycle difference is stated, and the item stands on the open items. The DQ and DQS
+duty cycles should be matched as closely as the PHY allows.
 
-The next table gives the figures of each corner of the same run (ps unless stated).
+## 8 Power-down
 
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| Flip point, in-phase | 0.87 | 1.47 | 0.99 |
-| Flip point, out-of-phase | 0.39 | 1.54 | -1.13 |
-| Flip point after a lead less after a lag, in-phase | -0.19 | 0.99 | -0.67 |
-| Flip point after a lead less after a lag, out-of-phase | -0.17 | 0.97 | -0.68 |
-| Offset shift under ripple, in-phase | 0.26 | 0.20 | 0.13 |
-| Offset shift under ripple, out-of-phase | 0.69 | 1.15 | 1.06 |
-| Power-down release to only correct decisions, +5 and -5 ps (ns) | 56.5, 84.0 | 79.0, 109.0 | 39.0, 66.5 |
-| Bias start-up (ns) | 82.7 | 115.4 | 88.2 |
-| Timing noise estimate (ps rms) | 1.07 | 1.32 | 0.86 |
+With `pd` high every current source is off, `lead` and `strobe` are held low, and the attenuators are open, so the
+pins draw no current through them. The pin stages have both their pull-up and pull-down cut, so nothing switches
+while the pins toggle. The power-down current is given in section 4, with all nine pins toggling. After `pd` falls
+the bias starts (within the start-up row of section 4), the attenuators settle from the pin average to their mean,
+and `strobe` starts one to two DQS periods later on a whole pulse.
 
-## 5 Current budget
+## 9 Model
 
-The next table gives the supply current at the typical corner. Block figures come from block benches with 40 uA
-on each bias line; the whole-detector figure from the `current` bench of the clean-clone run named in section 4.
+`model/measureskew.sv` is a timed, real-number SystemVerilog model with the pins of the detector (Icarus:
+`iverilog -g2012`). `lead` is low in power-down and unknown (X) from the release of `pd` until the wake-up time. On
+each rising DQS edge the model takes the skew of the compared DQ edge of the selected lane at its pins, adds the
+difference of the DQ and DQS front-end delays and a seeded Gaussian timing noise, and sets `lead` after the latency
+when that is below the core's flip point for the mode and the previous decision. Its parameters are listed below;
+the defaults are the typical-corner figures of the `model` bench.
 
-| Block | Current | Run |
-|---|---|---|
-| Converter (`lvc`), one of two | about 0.84 mA | the `current` bench before and after the converter was resized (5.01 and 5.68 mA for the detector, 2026-12-20) |
-| Polarity cell, one of two | 0.32 mA | `block_polarity`, 2026-12-19, sizes of the last landing (the tail current is unchanged) |
-| Conversion amplifier | 0.51 mA | `block_tvc_amp`, 2026-12-19, sizes of the last landing (the tail currents are unchanged) |
-| Latch and `cml2cmos` with their bias lines | 0.72 mA | `block_latch`, 2026-12-20 |
-| `skew_core` and `cml2cmos` with seven bias lines | 2.88 mA | `block_core`, 2026-12-20 |
-| Bias and vref, lines excluded | 0.29 mA | `block_bias`, 2026-12-19 |
-| Whole detector, all pins toggling | 5.93 mA | `current`, section 4 |
+| Parameter | Meaning |
+|---|---|
+| `DQ_RISE_DELAY_PS`, `DQ_FALL_DELAY_PS` | DQ pin to converter output, rising and falling edge |
+| `DQS_RISE_DELAY_PS` | DQS pin to converter output, rising edge |
+| `CORE_FLIP_IN_PHASE_AFTER_LEAD_PS`, `..._AFTER_LAG_PS` | skew at the converter outputs at which the core flips, in-phase |
+| `CORE_FLIP_OUT_PHASE_AFTER_LEAD_PS`, `..._AFTER_LAG_PS` | the same, out-of-phase |
+| `NOISE_SIGMA_PS` | timing noise, rms |
+| `WAKEUP_NS` | `pd` release to the first valid decision |
+| `LATENCY_PS` | DQS pin to a settled `lead` |
+| `SEED` | seed of the noise |
 
-## 6 Verification
+The `model` bench runs the blocks that give these figures at each corner, runs the model, runs its own flip-point
+search on the transistors, and prints the difference of the two offsets (section 4). The wrong-decision rate
+against skew at each corner, from the model with its noise over many strobes, is shown below. A record that long is
+beyond what CI can run on transistors.
 
-Each row of the specification is measured by a bench that drives the pins at 400 MHz with 300 ps edges through
-50 ohm, loads `lead` and `strobe` with a sky130_fd_sc_hd flip-flop, and prints its figure. `signoff run` runs every
-bench at the three corners and the mismatch samples. Every deck bench is voided by `check_op.py` when its operating
-point failed. The benches are listed below.
+![Wrong-decision rate against skew](decision_rate.png)
 
-| Bench | Row | What it does |
-|---|---|---|
-| `function` | `function_typical`, `function` | lanes 0 and 7 in both modes at +20 and -20 ps after power-down release, waiting 8 periods after each lane change (`make lanes` runs every lane) |
-| `polarity` | `polarity` | four decisions at +5 or -5 ps in either mode |
-| `offset` | `offset`, `offset_sigma` | flip point on lane 7 from steady state, after a lagging and after a leading strobe, to 0.05 ps; prints `hysteresis_ps` and `settle_ps` |
-| `ripple` | `ripple` | move of the flip point with 50 mV at 100 MHz on vdda over eight phases, against the same strobes without ripple |
-| `wakeup` | `wakeup` | time from `pd` falling to the first strobe after which every decision is right |
-| `startup` | `bias_startup` | supply current within 5% and vref within 1 mV, after release and after 10 us and 100 ns ramps, once each case ends in the bands of a running bias |
-| `current` | `active_current`, `pd_current` | vdda current over 16 strobes, and in power-down with all nine pins toggling |
-| `noise` | `noise` (stretch) | `.noise` at the latch input with both paths at their crossing, over the conversion slope |
-| `core` | `core_polarity` | `skew_core` fed by both level converters and the bias, loaded by `cml2cmos`, at +5 and -5 ps in both modes |
+## 10 Sequencer
 
-The searches of `offset` and `ripple` are described in the design notes. The noise figure is an estimate, because
-ngspice has no periodic noise analysis. `skew_core` is simulated from its extracted layout (capacitance only); the
-other blocks are simulated from their schematics with junction areas and estimated wire loads.
+The sequencer is clocked by `strobe`. `pd` clears it asynchronously, and its release passes two flip-flops, after
+which 62 more strobes raise `ready` at exactly 64 strobe periods. It then counts the leads in each window of 32
+strobes and raises `vote_valid` for one strobe when `count` and `vote` update. A change of `sel` or `flip` restarts
+the window after the lane-change settling of section 5.1. It closes timing at a 2.5 ns period at the slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95) corners of the PDK's Liberty with a 5% derate, routed through the PDK's stock
+OpenROAD flow (`flow/`); its slack and violations are rows of section 4.
 
-## 7 Layout
+## 11 Layout
 
 `skew_core` (both polarity cells, the conversion amplifier, the clock driver and its twin, and the latch) is drawn
 by `layout/skew_core.tcl` on the PDK's device generators, with matched groups about a common centroid, the A and B
 paths mirrored about one axis, dummies at the row ends, guard rings and every port labelled on metal3. It measures
-12,097 um2 and passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS (`signoff run
-signoff/skew_core.toml` in the clean-clone run of section 4). The picture shows the layout, with the B path on the right.
+12,097 um2 and passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS. The picture shows the layout, with
+the B path on the right.
 
 ![skew_core layout](skew_core_layout.png)
+
+## 12 Open items
+
+The rows that miss their limits are listed, with their figures and reasons, in `signoff/pending`, which CI prints.
+The table of section 4 marks them.

@@ -949,3 +949,299 @@ release, and the converter does not convert until it has, which costs 35 to 40 n
 more current did as well as the narrow cascodes in the core probe (section 11.2) without the matching cost. They
 need 0.4 mA that the 6 mA active-current row does not leave, unless current is saved elsewhere.
 
+## 12 Figures on the extracted core
+
+The runs of this section repeat on the circuits now in `cells/`, with `skew_core` simulated from its extracted
+layout (capacitance only), the figures that the earlier sections took from the schematic core or from older
+circuits. The other blocks are simulated from their schematics with junction areas and estimated wire loads, as in
+CI. Every run used one thread, at most three ran at a time beside other work on the same eight cores, and every run
+folder named below lies under `build/runs/`. The commit is that of the working tree when each run started, with any
+uncommitted change to a file that the run used.
+
+### 12.1 Every lane
+
+`make lanes` was run as three commands in parallel, `signoff sim signoff/measureskew.toml function_lanes --corner
+CORNER --out build/runs/lanes_CORNER`, on 2026-12-20 at commit `c884d8c` with a clean working tree (run folders
+`lanes_typical`, `lanes_slow` and `lanes_fast`). Each run reads 64 decisions, two for each lane, mode and skew of
++20 and -20 ps, with 8 periods after each lane change. No run had a failed operating point. The next table gives
+what the bench prints.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Wrong decisions, of 64 | 0 | 0 | 0 |
+| Latency from the DQS pin to `lead` (ps) | 897 | 1149 | 779 |
+| Front-end match, in-phase, lane 0 (ps) | 0.078 | 0.035 | 0.228 |
+| `frontend_match_flip_ps` (ps) | 12.1 | 29.9 | 9.5 |
+
+The latencies are those of the clean-clone run of `940beb1` to within 1 ps. The bench prints no clock-to-peak
+figure, and `block_core` gives it in section 12.4. `frontend_match_flip_ps` is read on the first strobe after `flip`
+rises on lane 0, a strobe that the bench does not read for a decision. The lane skips one falling edge at that
+change, so DQ has been high for a whole period when it falls, and the figure holds that step of duty cycle. It does
+not give the steady out-of-phase match, and the out-of-phase flip points of section 12.5 do.
+
+### 12.2 Duty-cycle difference
+
+`duty` was run on the 24 points of section 5 at each corner, `signoff sim signoff/measureskew.toml duty --corner
+CORNER --at skew_ps=-5,5 --at flip=0,1 --at duty_ps=-400,-200,-90,90,200,400 -j 1`, on 2026-12-20 and 2026-12-21
+(run folders `duty/typical`, `duty/slow`, and at fast `duty/fast90` and `duty/fast200`, split so that more of them
+ran at once). Typical ran at commit `c884d8c` and the others at `9ee1139`, which changed neither the cells nor the
+deck. The points at +400 and -400 ps were not run at the fast corner, for lack of time. The next table lists the
+wrong decisions of each run, of 4, with `duty_ps` positive when the DQ edge that is not compared moves earlier.
+
+| Corner, mode, skew | -400 ps | -200 ps | -90 ps | +90 ps | +200 ps | +400 ps |
+|---|---|---|---|---|---|---|
+| Typical, in phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 2 |
+| Typical, in phase, +5 ps | 4 | 0 | 0 | 0 | 0 | 0 |
+| Typical, out of phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 1 |
+| Typical, out of phase, +5 ps | 4 | 4 | 0 | 0 | 0 | 0 |
+| Slow, in phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| Slow, in phase, +5 ps | 4 | 0 | 0 | 0 | 0 | 0 |
+| Slow, out of phase, -5 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| Slow, out of phase, +5 ps | 4 | 4 | 4 | 1 | 0 | 0 |
+| Fast, in phase, -5 ps |  | 0 | 0 | 0 | 1 |  |
+| Fast, in phase, +5 ps |  | 3 | 0 | 0 | 0 |  |
+| Fast, out of phase, -5 ps |  | 0 | 0 | 0 | 4 |  |
+| Fast, out of phase, +5 ps |  | 1 | 0 | 0 | 0 |  |
+
+The 90 ps and 200 ps of the datasheet do not hold on the extracted core. A DQ duty cycle within 90 ps of that of DQS
+is met at typical and fast in both modes and at slow in-phase. At slow, out-of-phase, +5 ps, all four decisions at
+-90 ps are wrong and one of four at +90 ps, where section 5 had none. Within 200 ps is met at typical and slow
+in-phase only. At typical, out-of-phase, +5 ps, every decision at -200 ps is wrong, and at fast the 200 ps runs lose
+1 to 4 decisions in both modes. The front end moves the compared edge by about 1.2 (slow), 1.8 (typical) and 2.7 ps
+(fast) for every 100 ps of duty-cycle difference, from the converter outputs of the runs, against 1.2, 1.6 and 2.2
+ps in section 5.
+
+Several wrong runs have a latch input of the right sign at the rising clock edge of the last strobe: -4.8 mV (slow,
+out-of-phase, +5 ps, -90 ps), -1.1 mV (the same at -200 ps), -10.9 mV (the same at +90 ps, one wrong) and -5.0 mV
+(typical, out-of-phase, +5 ps, -200 ps). On the schematic core every wrong run had the wrong sign there or was
+within 0.2 mV of zero. As a control, the same bench at 50 % duty cycle (`--corner slow --at skew_ps=5 --at flip=1
+--at duty_ps=0`, run folder `duty/slow_control`, 2026-12-21) made 2 wrong decisions of 4 with a latch input of -7.98
+mV and converter outputs 6.31 ps apart, where `polarity` at the same corner, mode and skew makes none (clean-clone
+run of `940beb1`). So at slow, out-of-phase, the detector errs in this bench with no duty-cycle difference at all,
+and the decision goes wrong after the latch input has the right sign. The fast run at -200 ps out-of-phase, +5 ps,
+shows the same with -5.4 mV. The cause in the core was not traced. The `polarity` bench reads its strobes after a
+longer transient from the pins' low level, while `duty` reads four strobes from 7.5 ns after an operating point with
+the pins at vdd/2, which is one difference between the two to look at first.
+
+### 12.3 Lane change
+
+`lane_change` holds the front end alone (attenuators, multiplexers and converters, with the polarity inputs as a
+load estimate) and no core, so its figures do not depend on the extraction. It was run again because the front end
+has changed since section 6. The run was `signoff sim signoff/measureskew.toml lane_change --corner
+typical,slow,fast -j 1 --out build/runs/lane_change`, started on 2026-12-20 at commit `c884d8c` with no change to
+the files that it uses (run folder `lane_change`). The settle figure is, as in section 6, the last strobe after the
+change whose DQ delay is more than 1 ps from that of a run with `sel` on the new lane throughout, with `sel_at` =
+-625 ps. The next table gives the figures, with those of section 6 in brackets.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Last strobe outside 1 ps, lane 6 to 7, in-phase and out-of-phase | 6, 8 (7, 5) | 6, 2 (3, 2) | 7, 6 (5, 6) |
+| Last strobe outside 1 ps, lane 7 to 3, in-phase and out-of-phase | 8, 5 (6, 6) | 4, 10 (5, 7) | 6, 7 (6, 5) |
+| Largest error from the third strobe on (ps) | 3.56 (2.73) | 3.75 (2.33) | 3.58 (3.17) |
+| Drift of the settled run over 12 strobes (ps) | 4.20 (2.57) | 4.44 (2.74) | 4.24 (2.60) |
+
+The settling got worse. The DQ delay is within 1 ps of its settled value from the 9th strobe on at typical, the 8th
+at fast and the 11th at slow, where the datasheet discards 8 periods and the function bench waits exactly 8. At
+slow, lane 7 to 3 out-of-phase, the error decays by about 14 % a strobe (-3.75 ps on the third, -1.12 ps on the
+tenth, -0.86 ps on the twelfth). The settled run itself now drifts by 4.2 to 4.4 ps over the window, and part of
+that drift is in the error figures, as section 6 notes. The lane sweep of section 12.1 still made no wrong decision
+at 20 ps with 8 periods of settling. The sequencer therefore discards the decisions of 11 strobes after a change of
+`sel` or `flip`, and the function benches wait 11 periods after each lane change (design failures, entry 51).
+
+### 12.4 Block benches
+
+`make blocks` was run as its two commands with `-j 1`, `signoff sim signoff/measureskew.toml block_mux block_lvc
+block_bias block_strobe --corner typical,slow,fast --out build/runs/blocks/measureskew` and `signoff sim
+signoff/skew_core.toml block_polarity block_tvc_amp block_latch block_core --corner typical,slow,fast --out
+build/runs/blocks/skew_core`, on 2026-12-20 at commit `c884d8c` (run folders `blocks/measureskew` and
+`blocks/skew_core`). No file that these benches use had an uncommitted change. `block_core` simulates the extracted
+`skew_core`, while `block_polarity`, `block_tvc_amp` and `block_latch` simulate their cells from the schematic. As
+before, every bench but `block_bias` feeds 40 uA on each bias line and an ideal vref. These tables replace those of
+sections 1 to 3.
+
+The next table lists what `block_mux` and `block_lvc` print. Rise against fall is the delay of a falling pin edge
+less that of a rising one.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Multiplexer on-resistance at the crossing (ohm) | 161 | 179 | 169 |
+| Multiplexer path time constant (ps) | 20.0 | 23.2 | 20.5 |
+| Multiplexer rise against fall, pin to output (ps) | -0.59 | 1.51 | -1.75 |
+| Front end rise against fall, pin to converter output (ps) | -4.72 | -5.35 | -4.07 |
+| Attenuator share of it (ps) | -4.43 | -5.00 | -4.60 |
+| Multiplexer share of it (ps) | 3.91 | 6.61 | 2.98 |
+| Converter share of it (ps) | -4.20 | -6.96 | -2.45 |
+| Front end delay, rising (ps) | 192.2 | 189.4 | 189.5 |
+| DQ lane 7 against DQS lane 0, rising (ps) | -0.009 | -0.012 | -0.008 |
+| Converter output slope at the crossing, rising (mV/ps) | 1.24 | 1.34 | 1.11 |
+| Converter pair current at the crossing, rising and falling input (uA) | 297, 347 | 284, 341 | 307, 345 |
+| Converter supply current (mA) | 0.83 | 0.83 | 0.82 |
+
+The next table lists what `block_polarity`, `block_tvc_amp`, `block_latch` and `block_core` print.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Polarity delay (ps) | 63.7 | 67.0 | 58.7 |
+| Polarity delay, out-of-phase against in-phase (ps) | 0.042 | 0.047 | 0.038 |
+| Polarity output slope (mV/ps) | 4.16 | 4.34 | 3.95 |
+| Polarity output swing (V) | 0.330 | 0.355 | 0.296 |
+| Conversion amplifier gain | 2.34 | 2.83 | 1.98 |
+| Conversion amplifier output common mode (V) | 1.34 | 1.13 | 1.57 |
+| Latch master clock devices, drain to source (V) | 0.66 | 0.64 | 0.69 |
+| Regeneration tail node with the clock low (V) | 0.40 | 0.19 | 0.62 |
+| Input tail node (V) | 0.54 | 0.30 | 0.78 |
+| Latch clock to q (ps) | 124 | 128 | 124 |
+| Latch clock to `lead` (ps) | 406 | 443 | 380 |
+| Latch hysteresis, `block_latch` (mV) | -3.55 | -2.89 | -3.89 |
+| Decisions lost to full-scale pulses, of 88 | 0 | 0 | 0 |
+| Latch and `cml2cmos` current (mA) | 0.72 | 0.66 | 0.75 |
+| Wrong decisions at +5 and -5 ps, both modes, `block_core` | 0 | 0 | 0 |
+| Clock to conversion peak, mean and worst (ps) | 12.6, 18.0 | 13.9, 19.8 | 8.6, 13.0 |
+| Conversion slope at the clock edge (mV per ps of skew) | 4.40 | 4.52 | 4.21 |
+| Core latency to 90 % of q and to `lead` (ps) | 869, 786 | 945, 900 | 858, 748 |
+| Flip point after a lag and after a lead, `block_core` (ps) | 0.73, 1.01 | 0.35, 1.05 | 0.96, 0.91 |
+| Hysteresis in skew, `block_core` (ps) | 0.28 | 0.70 | -0.05 |
+| Hysteresis at the latch input, `block_core` (mV) | 1.24 | 3.17 | -0.20 |
+| Core and `cml2cmos` current (mA) | 2.87 | 2.68 | 3.01 |
+
+The next table lists what `block_bias` and `block_strobe` print, with the loop gain of section 12.6.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Current of each unit bias line (uA) | 48.2 | 31.2 | 71.0 |
+| Current of each converter bias line (uA) | 49.4 | 32.1 | 73.0 |
+| Bias supply current, lines excluded (mA) | 0.288 | 0.219 | 0.379 |
+| vref error against 0.175 vdda (mV) | -0.08 | -0.30 | 0.21 |
+| vref ripple, 50 mV peak-to-peak at 100 MHz on vdda (mV peak-to-peak) | 0.18 | 0.10 | 0.31 |
+| Settling after power-down release (ns) | 11.1 | 15.6 | 23.9 |
+| Settling after a 100 ns supply ramp (ns) | 102.4 | 134.4 | 77.2 |
+| `bias_ok` after power-down release (ns) | 7.6 | 13.4 | 4.8 |
+| Bias current in power-down (uA) | 0.74 | 0.62 | 0.91 |
+| Beta-multiplier loop gain at its operating point | 0.387 | 0.396 | 0.385 |
+| Shortest strobe pulse over eight release phases (ps) | 1351 | 1419 | 1318 |
+| Strobe enable after release, fewest and most DQS periods | 1.37, 2.24 | 1.46, 2.34 | 1.19, 2.06 |
+
+Against the locked columns of section 9.2 (commit `3f1da3c`), the front end is slower and less balanced. Its delay
+grew by 12 to 17 ps, the multiplexer time constant by about 3 ps, and the front end rise against fall by 0.6 to 1.2
+ps in magnitude. The converter's share moved by 1.0 to 1.6 ps (-4.20 against -2.62 ps at typical), and the
+attenuator and multiplexer took back part of it. Since then the converter pairs were made twice as wide and the
+attenuator's lower capacitor smaller (commit `17bdef7`), and the balance capacitor was set again on the extracted
+core (section 10). The converter slope rose by about 0.1 mV/ps. The bias settles after release in 11.1, 15.6 and
+23.9 ns against 8.0, 13.4 and 22.1 ns, and the converter bias lines, now ten times the unit's area, carry 2.5 % more
+than the others.
+
+The core figures come from the extracted core here, where sections 2 and 5 had the schematic. The conversion slope
+at the clock edge is 4.2 to 4.5 mV/ps against 5.2 to 7.4 mV/ps, as section 10 expects from the wiring on the
+amplifier outputs. The clock now lands 8.6 to 13.9 ps after the conversion peak on average and up to 19.8 ps at
+worst, against 6.3 to 9.1 ps on average and 11.4 ps at worst in section 5. That is within the 25 ps window of the
+measureskew architecture (section 5.3), with less margin. The core latency to `lead` grew from 467 to 604 ps
+(section 5) to 748 to 900 ps, and q takes longer to reach 90 % of its final level than `lead` takes to cross, so q
+settles slowly. The hysteresis in skew is 0.70 ps at slow against 0.00 ps.
+
+`block_latch` now shows a negative hysteresis of -2.9 to -3.9 mV, where section 5 had 0.11 mV. Its neutralising
+devices were widened from 2 to 4 um on the extracted core (section 10) after that figure was taken, and the bench
+drives the schematic latch without that wiring, so the cancellation is likely to overshoot there. No run checked
+that cause. The hold test still loses no decision.
+
+### 12.5 Flip-point search accuracy
+
+`make accuracy` was run as `SKEW_SEARCH_STEP_PS=2 SKEW_SEARCH_RELTOL=1e-5 signoff sim signoff/measureskew.toml
+offset --corner slow,typical --at flip=0,1 --samples 0 -j 2 --out build/runs/accuracy` on 2026-12-20, at commit
+`c884d8c` with uncommitted changes in `benches/skew_search.py` (those committed in `9ee1139`; the two slow searches
+started from an earlier state of the same edit). It gave no figure. Three searches stopped in their warm-up
+transient on `Timestep too small` (2.5e-24 s) at node `xdut.xmuxa.enb7` of multiplexer A: slow and typical in-phase
+at 16.25 ns, and typical out-of-phase at 17.5 ns. The search at slow, out-of-phase, was stopped by the 30 minute
+limit that signoff gives a bench without its own after its warm-up (1097 s) and two search transients (272 and 277
+s), where the normal search took 164 s for its warm-up and about 40 s a transient. The normal warm-ups of both
+out-of-phase searches here ran through, as every warm-up did in the clean-clone run of `940beb1`. `lane_change` met
+the same timestep at 16.26 ns and was cured by `.options minbreak=1e-13` (merging pin breakpoints closer than 0.1
+ps), and that option was not tried in the search decks.
+
+The normal runs were `signoff sim signoff/measureskew.toml offset --corner slow,typical --at flip=0,1 --samples 0 -j
+1 --out build/runs/offset`, stopped once its slow out-of-phase search had ended because the in-phase searches had
+nothing to be compared with, and `signoff sim signoff/measureskew.toml offset --corner typical --at flip=1 --samples
+0 --out build/runs/offset_typ1`, both on 2026-12-20 at the commit above. The next table gives their figures and, for
+the two search transients that the accurate run at slow finished, the latch figure of each test strobe in both runs.
+
+| Figure | Slow, out-of-phase | Typical, out-of-phase |
+|---|---|---|
+| `after_lag_ps`, normal run (ps) | 0.545 | 0.386 |
+| `after_lead_ps`, normal run (ps) | 1.550 | 0.217 |
+| `offset_ps`, normal run (ps) | 1.550 | 0.386 |
+| Latch figure after a lag at 0 and +6 ps, normal run (mV) | +2.47, -42.96 | |
+| The same, 2 ps step cap and reltol 1e-5 (mV) | +2.51, -43.14 | |
+| Latch figure after a lead at 0 and +6 ps, normal run (mV) | +10.86, -34.41 | |
+| The same, 2 ps step cap and reltol 1e-5 (mV) | +10.81, -34.51 | |
+
+The figure changes by about 7.6 mV for each ps of skew there, so the accurate transients moved the figure by the
+equivalent of 0.005 to 0.007 ps at 0 ps and 0.013 to 0.024 ps at +6 ps, well inside the 0.1 ps aimed at. That covers
+the warm-up and the first two transients of one search only. The differences of `offset_ps`, `after_lag_ps` and
+`after_lead_ps` against an accurate search were not measured at any corner or mode.
+
+### 12.6 Bias loop gain
+
+The beta multiplier is a positive-feedback loop through the NMOS pair (`xmn1`, `xmn2a` to `xmn2h`) and the PMOS
+mirror (`xmp1`, `xmp2`), and at its operating point the gain around it must be below 1. `benches/bias_loop.sp`
+breaks the loop at the gate of `xmp1` and runs an AC sweep from 1 Hz to 100 GHz at the closed loop's operating
+point. The cell cannot be rewired from a deck, so the deck scales the cell's own `xmp1` to nothing with `alter` and
+connects a copy of the same drawn size from `pg` to `ng` (reached as `xdut.pg` and `xdut.ng`), whose gate takes `pg`
+through 1 GH and the test source through 1 F. A pfet of the same size with drain and source at vdda puts back on
+`pg` the gate load that the break removes. The ib lines and vref carry the loads of `block_bias`. The deck checks
+that the copy leaves the operating point where the cell's own device puts it, and that the lines carry more than 10
+uA, and otherwise writes an error that voids the run. It prints the gain `loop_gain` and phase at 1 Hz, the peak
+gain over the sweep, and the number of unity crossings, with the frequency and phase of the first.
+
+It was run as `signoff sim build/runs/measureskew.toml bias_loop --corner typical,slow,fast -j 1 --out
+build/runs/bias_loop` on 2026-12-20, at commit `c884d8c` with `benches/bias_loop.sp` not yet committed, from a copy
+of the configuration with the `bias_loop` entry added (run folder `bias_loop`). The next table gives the figures.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Current of a unit bias line (uA) | 48.2 | 31.2 | 71.0 |
+| Operating point moved by the copy of `xmp1` (mV) | 3e-9 | 2e-10 | 2e-10 |
+| Loop gain at 1 Hz | 0.387 | 0.396 | 0.385 |
+| Phase at 1 Hz (degrees) | 0.000 | 0.000 | 0.000 |
+| Peak loop gain over the sweep | 0.387 | 0.396 | 0.385 |
+| Unity crossings | 0 | 0 | 0 |
+
+The gain falls from its low-frequency value and never reaches 1, so there is no unity-gain frequency and the loop is
+stable at every corner by the small-gain condition. The positive-feedback gain is 0.39, between the 0.32 that weak
+inversion with the 8:1 pair would give, 1/(1 + ln 8), and the 0.61 of strong inversion. The start-up device is off
+at the operating point and its path round the loop stays closed. As a check of the method, the impedance at `ng` was
+taken at 10 Hz with the loop closed and with it broken, from a copy of the typical deck with a unit AC current into
+`ng` (folder `scratch_blackman`). The two give a return ratio of 1 - Z_broken/Z_closed = 0.386583, the deck's figure
+to six digits. A copy with the drawn width of the copy of `xmp1` at 9 um in place of 8 um moved the operating point
+by 10.6 mV and signoff voided the run on the deck's error (folder `scratch_guard`).
+
+The `[[bench]]` entry is the following. No row uses it, so CI does not run it.
+
+```
+[[bench]]
+name = "bias_loop"
+deck = "benches/bias_loop.sp"
+post = "python3 benches/check_op.py"
+```
+
+### 12.7 Run times
+
+The next table gives the CPU time of each command, user and system, from `/usr/bin/time` around `signoff sim`. Each
+ngspice run used one thread, and up to eleven other runs of other work shared the eight cores, so the wall times are
+longer than these.
+
+| Command | Runs | CPU time (s) |
+|---|---|---|
+| `function_lanes`, typical, slow and fast, one command each | 3 | 1152, 1143, 1236 |
+| `duty`, typical | 24 | 2912 |
+| `duty`, slow | 24 | 3024 |
+| `duty`, fast, +90 and -90 ps | 8 | 779 |
+| `duty`, fast, +200 and -200 ps | 8 | 824 |
+| `lane_change`, three corners | 3 | 4578 |
+| `duty`, slow, 50 % duty-cycle control | 1 | 179 |
+| Block benches on `signoff/measureskew.toml` | 12 | 819 |
+| Block benches on `signoff/skew_core.toml` | 12 | 914 |
+| `offset`, normal, slow, out-of-phase, and the start of in-phase | 1 and part of 1 | 637 |
+| `offset`, normal, typical, out-of-phase | 1 | 459 |
+| `make accuracy`, four searches, none finished | 4 | 2276 |
+| `bias_loop`, three corners | 3 | 5.8 |
+
+`bias_loop` is the only bench added, and it costs about 2 s a corner.

@@ -584,5 +584,15 @@ The first, straightforward description of the sequencer missed setup through the
 from clock to output there, which leaves about three gates between flip-flops. The controls are now
 registered one strobe ahead, the window position is a Johnson counter, the lane-change settling is a shift register,
 and the lead tally is split into units and eights with a registered carry. A vote is therefore reported four strobes
-after its last decision. The flow now closes with 0.088 ns of slack at the slow corner and 0.113 ns at the fast one,
-both in the removal check of the synchronised reset (`flow` bench, run folder `lf`, 2026-12-21).
+after its last decision. With the settling of entry 51 the flow closes with 0.059 ns of slack at the slow corner and
+0.091 ns at the fast one, both in the removal check of the synchronised reset (`flow` bench, run folder `lf2`,
+2026-12-21).
+
+## 51 The lane change settled later than the datasheet stated
+
+The datasheet stated that the decisions of the first 8 strobes after a change of `sel` must be discarded, from
+`lane_change` on the front end of 2026-12-20, and the sequencer was first written to skip 8. Run again on the front
+end now in `cells/`, `lane_change` showed the DQ delay within 1 ps of its settled value only from the 11th strobe at
+the slow corner (lane 7 to 3, out-of-phase), and from the 9th at typical (design notes, section 12.3). The
+sequencer's `LANE_SETTLE` is now 11, its bench checks 11, the planted hold fault leaves it one short, and the function
+benches wait 11 periods after each lane change.
