@@ -73,8 +73,13 @@ test: gds sequencer unit signoff
 unit: setup stimulus
 	python3 -m pytest -q tests
 
+# both configurations at once, so that the core's checks overlap the detector's last runs; each log is
+# printed whole once its run has ended
 signoff: setup stimulus gds sequencer
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$name:$$!"; done; \
+	for entry in $$pids; do wait $${entry#*:} || status=1; cat build/logs/$${entry%%:*}.log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # block benches at every corner, for the design notes

@@ -71,7 +71,7 @@ class Pattern:
     A warm-up transient starts from the operating point with every pin at its low level (the DQ pin high
     out-of-phase), has no test strobe, and writes its state SNAPSHOT_LEAD ahead of where its next rising
     ramp would start. A search transient starts from that state. A transient with warm strobes starts from
-    the operating point too, writes its state after those strobes, and goes on to its test strobes.
+    the operating point too, tests after those strobes, and writes its state at its end, as a warm-up does.
     """
 
     flip: int
@@ -93,7 +93,7 @@ class Pattern:
 
     @property
     def state_time(self):
-        return self.first_rise + (self.warm or len(self.skews)) * PERIOD - SNAPSHOT_LEAD
+        return self.first_rise + len(self.skews) * PERIOD - SNAPSHOT_LEAD
 
     @property
     def stop(self):
@@ -466,7 +466,8 @@ class Search:
                 slope = (figure1 - figure0) / (skew1 - skew0)
                 if slope < -SAMPLE_MIN_SLOPE:
                     root = skew1 - figure1 / slope
-                    centre = root if sign * (root - skew) > SAMPLE_STEP_PS / 2 else skew + sign * SAMPLE_STEP_PS / 2
+                    # never a skew tried already: the nearest trial lies half a step past the last decision
+                    centre = root if sign * (root - skew) > SAMPLE_STEP_PS else skew + sign * SAMPLE_STEP_PS
                     return [min(max(centre + (index - (count - 1) / 2) * SAMPLE_STEP_PS, -WINDOW_PS), WINDOW_PS)
                             for index in range(count)]
             # else one trial just past the last decision and the rest a span apart beyond it
@@ -595,7 +596,8 @@ def locate(simulate, flip, history, aggressors, warmup):
 
     Far from the flip point a decision does not depend on the one before it, so these trials need no history
     strobe of their own. They only place the first paired row, and bracket no search. The first row follows
-    the warm-up strobes in the same transient, which writes the state that the later ones start from.
+    the warm-up strobes in the same transient, which writes at its end the state that the later ones start
+    from, so the attenuators' tail from the operating point has decayed for 20 ns before any paired test.
     """
     coarse = Search(tolerance=float("inf"))
     runs = 0

@@ -103,6 +103,16 @@ def test_offset_sample_puts_a_history_strobe_before_every_test(centre, worst):
         assert all(abs(trial.skews[strobe - 1]) == skew_search.HISTORY_PS for strobe in trial.tests)
 
 
+def test_sample_row_never_tries_a_skew_again():
+    # both trials of the first paired row read lead, and the secant's zero lies just past the upper one, as in
+    # out-of-phase sample 6 of the clean-clone run of commit a5b36bd
+    search = skew_search.Search(start=-9.6471, tolerance=skew_search.SAMPLE_TOLERANCE_PS)
+    search.take(-10.6471, 0.07983, True)
+    search.take(-8.6471, 0.01697, True)
+    row = search.spread(skew_search.SAMPLE_TRIALS)
+    assert min(row) >= -8.6471 + skew_search.SAMPLE_STEP_PS / 2 - 1e-9
+
+
 def test_offset_sample_that_decides_both_ways_after_one_history_fails_and_says_why():
     # within each transient the flip point sits 3 ps low for the first half of the tests and 3 ps high for
     # the second, so after one history the second row of trials reads lag at -1 ps and lead at +1 ps
@@ -205,10 +215,11 @@ def ripple_phase(text, time):
     return math.degrees(omega * time + phase) % 360, "min(1, max(0, (time - 0.5n) / 2n))" in source[3]
 
 
-def test_sample_transient_writes_its_state_after_its_warm_strobes():
+def test_sample_transient_writes_its_state_after_its_coarse_row():
     warm = skew_search.Pattern(1, [60.0] * 4 + [-18.0, -6.0, 6.0, 18.0], [4, 5, 6, 7], warm=3)
     text = skew_search.deck(warm, NETLIST, "header.spice", "capture.spice")
-    state_time = skew_search.FIRST_RISE + 3 * skew_search.PERIOD - skew_search.SNAPSHOT_LEAD
+    state_time = skew_search.FIRST_RISE + 8 * skew_search.PERIOD - skew_search.SNAPSHOT_LEAD
+    assert warm.crossing(7) < state_time < warm.stop
     assert f"stop when time = {state_time * 1e12:.1f}p" in text
     assert text.index("wrnodev state.ic") < text.index("resume") < text.index("meas tran master_0")
     assert " uic" not in text and "meas tran master_3" in text

@@ -95,7 +95,8 @@ The next table gives the timing of the detector and the sequencer.
 | `pd` falling to the first of only correct decisions | section 4, wake-up row | transistors |
 | `strobe` start after `pd` falls | one to two DQS periods, on a whole pulse | `block_strobe` |
 | `ready` after `pd` falls | exactly 64 strobe periods (160 ns) | sequencer bench |
-| Vote window | 32 strobes, `vote_valid` for one period at its end | sequencer bench |
+| Vote window | 32 strobes; the first after release holds the decisions of strobes 63 to 94 | sequencer bench |
+| `vote_valid` | high for one period, on strobe 98 after release for the first window, four strobes after the window's last decision | sequencer bench, `function` |
 | Lane-change settling, strobes discarded after a change of `sel` or `flip` | 11 | `lane_change`, section 5.1 |
 | Latency, DQS pin to a settled `lead` | 779 to 1149 ps | `function` |
 
@@ -173,9 +174,12 @@ beyond what CI can run on transistors.
 ## 10 Sequencer
 
 The sequencer is clocked by `strobe`. `pd` clears it asynchronously, and its release passes two flip-flops, after
-which 62 more strobes raise `ready` at exactly 64 strobe periods. It then counts the leads in each window of 32
-strobes and raises `vote_valid` for one strobe when `count` and `vote` update. A change of `sel` or `flip` restarts
-the window after the lane-change settling of section 5.1. It closes timing at a 2.5 ns period at the slow
+which 62 more strobes raise `ready` at exactly 64 strobe periods. It takes `lead` on the strobe after the one that
+launched it, counts the leads in each window of 32 strobes, and raises `vote_valid` for one strobe when `count` and
+`vote` update, four strobes after the window's last decision. A change of `sel` or `flip` restarts the window after
+the lane-change settling of section 5.1 (11 strobes, the parameter `LANE_SETTLE`). Its registers are pipelined so
+that at most about three gates lie between flip-flops, because a flip-flop of the PDK takes about 1.3 ns from clock
+to output at the slow corner against the 2.5 ns period. It closes timing at a 2.5 ns period at the slow
 (ss_n40C_1v60) and fast (ff_n40C_1v95) corners of the PDK's Liberty with a 5% derate, routed through the PDK's stock
 OpenROAD flow (`flow/`); its slack and violations are rows of section 4.
 

@@ -116,6 +116,26 @@ seconds at each corner (typical, slow, fast), from the first and last file times
 15, 13. The clean-clone run of commit `90c1443`, with the converter of section 11, took 27.6 minutes and failed on
 the rows of section 11.4.
 
+### 4.1 Solver and sequencer
+
+Every simulation now runs on KLU (`klu` in the `[spice]` options of both configurations). One search transient of a
+mismatch sample at typical took 27.5 s on KLU against 44 s on the default sparse solver, run side by side on the
+same deck, and gave the same latch figures to every printed digit (run folders `tk_klu` and `tk_sparse`,
+2026-12-21). Whole benches on KLU gave the figures of the clean-clone run of `940beb1` again: `offset` at slow 1.466
+and 1.550 ps (in-phase and out-of-phase, against 1.47 and 1.54), `wakeup` at slow, -5 ps, 108.95 ns, `startup` at
+slow 115.38 ns, `current` 5.933 mA active at typical and 1.040 uA in power-down at fast, and `ripple` at fast,
+out-of-phase, 1.068 ps (run folders `k_offset`, `k_wakeup`, `k_startup`, `k_current` and `k_ripple`). `polarity` at
+slow, out-of-phase, -5 ps made the same decisions in 91 s against 140 s. ngspice runs no `.noise` under KLU and says
+so, so the two noise decks (`noise.sp` and the model bench's) ask for the sparse solver themselves.
+
+The function bench now runs the synthesised sequencer through `d_cosim`, and ngspice then holds the transient's
+truncation-error tolerance (`trtol`) at 1 instead of 7 while event-driven devices are present. That made the bench
+about 60% slower per ns at typical (1395 s for 304 ns against 861 s for the same schedule without the sequencer, on
+the sparse solver, run folders `sim_function_h2` and `sim_function_base`). `set xtrtol=7` and `set xtrtol=2` stopped
+the run with "time reversal in Icarus Shim VPI" (run folders `sim_function_x` and `run2`); `xtrtol=3` ran through in
+1130 s with the same decisions (`run3`), which is too small a margin from a failure to rely on, so the default is
+kept. On KLU the bench took 878 s of CPU at typical with `errors` = 0 (`k_func`).
+
 ## 5 Decision latch
 
 The master input pair of `cml_latch` has its own tail and no clock device, so it works at the 1.13 V output common
@@ -508,11 +528,12 @@ have disagreed, the bracket is halved on the decisions alone; a search may take 
 
 A mismatch sample searches its flip points after a lag and after a lead as the nominal search does, each test strobe
 behind a history strobe of its own, but ends on a bracket of 2.1 ps, inside which the zero of the figure is
-interpolated. Its first transient runs three warm-up strobes, writes its state, and goes on to a coarse row of four
-skews 12 ps apart (-18, -6, +6 and +18 ps), one strobe after another behind one history strobe. Far from the flip
-point a decision does not depend on the one before it, so this row only places the next one and brackets no search.
-Each later transient starts from the state and holds two history and test pairs of each open search, 2 ps apart
-about the expected zero. Most samples close in two transients of 8 strobes each. Before this, a sample tried four
+interpolated. Its first transient runs three warm-up strobes and goes on to a coarse row of four skews 12 ps apart
+(-18, -6, +6 and +18 ps), one strobe after another behind one history strobe, and writes its state at its end, 20 ns
+after the operating point. Far from the flip point a decision does not depend on the one before it, so this row
+only places the next one and brackets no search. Each later transient starts from the state and holds two history
+and test pairs of each open search, 2 ps apart about the expected zero, never on a skew already tried (design
+failures, entry 52). Most samples close in two transients of 8 strobes each. Before this, a sample tried four
 skews one strobe after another behind a single history strobe, so its figure was the flip point after a lag alone,
 and one sample read lead and lag at one skew (design failures, entry 49).
 

@@ -596,3 +596,26 @@ end now in `cells/`, `lane_change` showed the DQ delay within 1 ps of its settle
 the slow corner (lane 7 to 3, out-of-phase), and from the 9th at typical (design notes, section 12.3). The
 sequencer's `LANE_SETTLE` is now 11, its bench checks 11, the planted hold fault leaves it one short, and the function
 benches wait 11 periods after each lane change.
+
+## 52 Mismatch samples decided both ways at one skew, across transients
+
+The clean-clone run of `.ci/run` on commit `a5b36bd` gave no figure for out-of-phase samples 4, 6, 20 and 26 of
+`offset_sigma`, and the row read 172 ps from their failing figures. In each, the second paired row of a search
+tried again a skew that the first had decided, and read the other decision there, because the row about a secant's
+zero that lay just past the last decision was centred half a step past it (sample 6: lead at -8.65 ps after +60 ps
+in one transient, lag at -8.65 ps in the next, with the latch figure 18 mV apart). The same skew stood at the fifth
+strobe of one transient and the first of the next. With three warm-up strobes the attenuators' tail from the
+operating point was still decaying, and the flip point moved by about 0.8 ps over those 10 ns. A paired row now
+stands at least half a step past any skew already tried, and the first transient of a sample writes its state at
+the end of its coarse row, 20 ns after the operating point, so the paired transients start where the tail has
+decayed to about a seventh. `test_sample_row_never_tries_a_skew_again` fails on the earlier row.
+
+## 53 The planted converter fault held CI past its time
+
+In the same run the planted fault that crossed the DQ converter's outputs re-ran `polarity`, 12 transients at the
+three corners, after every row, and signoff ran them about two at a time: 6.6 minutes at the end of a run that came
+to about 48 minutes against the 45 allowed. It was replaced by a slip that one run catches: the pull-down enable of
+the twin pin stage takes `pd` instead of `pdb`, so in power-down the stage fights its hold device whenever its pin
+is high. `pd_current` at fast reads 417 uA against 5 uA with it, and the active current is unchanged (a patched
+copy, run folder `pf`, 2026-12-21). Both configurations also run at once now, so the core's checks overlap the
+detector's last runs.
