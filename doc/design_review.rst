@@ -289,15 +289,19 @@ specification. The cases below were found, and are listed as the tables above li
      - The check of each search against a 2 ps step cap and reltol 1e-5 had never been run, nor the interpolation
        of a sample inside its 2.1 ps bracket
      - minor
-     - Both run on the extracted core and recorded in the design notes
-     - ``make accuracy`` (design notes, sections 8 and 12)
+     - Run on the extracted core. Three samples of each mode searched to 0.05 ps lay within 0.5 ps (0.31 ps rms)
+       of their interpolated figures. The accurate nominal searches first stopped on a time step too small at
+       reltol 1e-5; they now merge pin breakpoints closer than 0.1 ps in that mode
+     - ``make accuracy`` (design notes, sections 8 and 12.5); open item ``accuracy_search`` until the accurate
+       nominal searches have run through
    * - C3
      - The tolerated duty-cycle difference, the lane-change settling and the block and lane figures of the
        datasheet came from the schematic core
      - minor
      - ``duty``, ``lane_change``, ``make blocks`` and ``make lanes`` run on the extracted core, and the datasheet
-       takes their figures
-     - Design notes, section 12, with the runs named
+       takes their figures. The lane change settles later (11 strobes), so the sequencer and the function benches
+       now wait 11 (design failures, entry 51); the duty tolerance does not hold and is not stated
+     - Design notes, section 12, with the runs named; open item ``duty_tolerance``
    * - C4
      - The model must be compared with the flip point of larger magnitude after a lead and after a lag, which
        differ by up to 1 ps, or the ``model`` row compares unlike figures

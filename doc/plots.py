@@ -80,7 +80,7 @@ def decision_rate(run, target):
         axis.set_xlabel("skew (ps)")
         axis.grid(True, which="both", alpha=0.3)
         axis.legend()
-    axes[0].set_ylabel("wrong decisions (share)")
+    axes[0].set_ylabel("wrong decisions (share, none drawn at 1e-4)")
     figure.suptitle("Wrong-decision rate against skew (model with its noise)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
@@ -118,7 +118,9 @@ def offset_samples(run, target):
         found = figures(folder / "command.log")
         if "offset_ps" not in found:
             raise Missing(f"{folder} printed no offset_ps")
-        samples[flip].append(found["offset_ps"])
+        # a sample whose search failed prints a failing offset and no hysteresis, and is left out here
+        if "hysteresis_ps" in found:
+            samples[flip].append(found["offset_ps"])
     if not samples[0] or not samples[1]:
         raise Missing("the run holds no mismatch samples of one mode")
     figure, axis = plt.subplots(figsize=SIZE)

@@ -21,7 +21,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENTS = [ROOT / "README.md", ROOT / "doc" / "datasheet.md"]
 CORNERS = ("typical", "slow", "fast")
-NETLIST_WORDS = {"extracted": "extracted core", "schematic": "schematic", "model": "model"}
+# What each row simulated. signoff's values.csv says "schematic" for a detector run in which some blocks are
+# schematics, and both configurations simulate skew_core from its extracted layout, so the words are set here.
+SOURCES = {"logic_bench": "RTL and model", "logic_reset": "RTL", "flow_violations": "routed netlist",
+           "flow_slack_slow": "routed netlist", "flow_slack_fast": "routed netlist",
+           "model": "model against extracted core"}
+DETECTOR = "extracted core"
+
+
+def source(row, netlist):
+    if netlist not in ("schematic", "layout", "extracted", "configured"):
+        raise Missing(f"values.csv names an unknown netlist {netlist!r} for row {row}")
+    return SOURCES.get(row, DETECTOR)
 
 
 class Missing(Exception):
@@ -89,7 +100,7 @@ def result_rows(name, spec_rows, figures, open_items):
         worst = (max if "max" in spec else min)(found, key=lambda item: item[1])
         least, greatest = min(item[1] for item in found), max(item[1] for item in found)
         held = worst[1] <= spec["max"] if "max" in spec else worst[1] >= spec["min"]
-        kinds = ", ".join(sorted({NETLIST_WORDS.get(item[2], item[2]) for item in found}))
+        kinds = ", ".join(sorted({source(spec["name"], item[2]) for item in found}))
         status = "met" if held else "missed"
         if spec.get("stretch"):
             status += ", stretch"
@@ -113,11 +124,78 @@ def characteristic_rows(spec_rows, figures):
         typical = [value for where, value, _ in found if where.startswith("typical")]
         worst = max if "max" in spec else min
         middle = number(worst(typical)) if typical else ""
-        kinds = ", ".join(sorted({NETLIST_WORDS.get(item[2], item[2]) for item in found}))
+        kinds = ", ".join(sorted({source(spec["name"], item[2]) for item in found}))
         if spec.get("stretch"):
             bound += " (stretch)"
         lines.append(f"| {sentence(spec['about'])} | {number(min(item[1] for item in found))} | {middle} | "
                      f"{number(max(item[1] for item in found))} | {bound} | {kinds} |")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Figures of each corner, from the benches' own logs
+# ----------------------------------------------------------------------------
+
+# (bench, figure, label) of the datasheet's corner table; a corner with several runs lists them in folder order
+CORNER_FIGURES = [
+    ("function", "latency_ps", "Latency, DQS pin to a settled `lead` (ps)"),
+    ("offset", "after_lag_ps", "Flip point after a lag, in-phase and out-of-phase (ps)"),
+    ("offset", "after_lead_ps", "Flip point after a lead, in-phase and out-of-phase (ps)"),
+    ("offset", "hysteresis_ps", "After a lead less after a lag, in-phase and out-of-phase (ps)"),
+    ("offset", "settle_ps", "Move of the flip point over 25 ns after the warm-up, in-phase and out-of-phase (ps)"),
+    ("ripple", "shift_ps", "Offset shift under ripple, in-phase and out-of-phase (ps)"),
+    ("wakeup", "valid_ns", "Power-down release to only correct decisions, -5 and +5 ps (ns)"),
+    ("startup", "bias_ns", "Bias start-up (ns)"),
+    ("noise", "jitter_ps", "Timing noise estimate (ps rms)"),
+    ("model", "model_offset_ps", "Model offset, in-phase and out-of-phase (ps)"),
+    ("model", "transistor_offset_ps", "Transistor offset found by the model bench, in-phase and out-of-phase (ps)"),
+    ("model", "offset_error_ps", "Model against transistors, in-phase and out-of-phase (ps)"),
+]
+
+
+def logged(folder):
+    """name = number lines of one simulation's log (a deck's run.log or a command's command.log)."""
+    found = {}
+    for name in ("run.log", "command.log"):
+        log = folder / name
+        if log.is_file():
+            for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text()):
+                found[match[1]] = float(match[2])
+    return found
+
+
+def corner_rows(run):
+    lines = ["| Figure | Typical | Slow | Fast |", "|---|---|---|---|"]
+    for bench, figure, label in CORNER_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            folders = sorted(folder for folder in (Path(run) / "spec" / bench).glob(f"{corner}*/")
+                             if "_sample_" not in folder.name)
+            found = [logged(folder).get(figure) for folder in folders]
+            if not found or None in found:
+                raise Missing(f"{bench} printed no {figure} at the {corner} corner in {run}")
+            cells.append(", ".join(number(value) for value in found))
+        lines.append(f"| {label} | {' | '.join(cells)} |")
+    return lines
+
+
+def sample_rows(run):
+    """Spread of the mismatch samples of each mode."""
+    lines = ["| Mode | Samples with a figure | Offset sigma (ps) | Offset, least and greatest (ps) | "
+             "After a lead less after a lag, least and greatest (ps) |", "|---|---|---|---|---|"]
+    for flip, mode in ((0, "in-phase"), (1, "out-of-phase")):
+        folders = sorted((Path(run) / "spec" / "offset").glob(f"typical_flip_{flip}*_sample_*/"))
+        if not folders:
+            raise Missing(f"{run} holds no mismatch sample of the {mode} mode")
+        figures = [logged(folder) for folder in folders]
+        offsets = [found["offset_ps"] for found in figures if "hysteresis_ps" in found]
+        hysteresis = [found["hysteresis_ps"] for found in figures if "hysteresis_ps" in found]
+        if len(offsets) < 2:
+            raise Missing(f"fewer than two {mode} samples gave a figure in {run}")
+        mean = sum(offsets) / len(offsets)
+        sigma = (sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) ** 0.5
+        lines.append(f"| {mode} | {len(offsets)} of {len(folders)} | {number(sigma)} | {number(min(offsets))}, "
+                     f"{number(max(offsets))} | {number(min(hysteresis))}, {number(max(hysteresis))} |")
     return lines
 
 
@@ -192,6 +270,8 @@ def main(argv):
             characteristics += characteristic_rows(spec_rows, figures)[0 if not characteristics else 2:]
         blocks["rows"] = rows
         blocks["characteristics"] = characteristics
+        blocks["corners"] = corner_rows(runs[0])
+        blocks["samples"] = sample_rows(runs[0])
         blocks["times"] = time_rows(runs)
     except (Missing, OSError, KeyError, ValueError) as failure:
         print(f"results: {failure}", file=sys.stderr)

@@ -25,6 +25,7 @@ Calibration/Verification Solution", MIT M.Eng. thesis, 2000, sections 4.2 and 4.
 ## 1 Results
 
 <!-- results: run -->
+The figures below come from one run of `.ci/run` on a clean clone of commit `d2c737c` on 2026-12-21, with an empty HOME, on 8 cores (42.4 minutes of wall time, 313 CPU minutes).
 <!-- end of results -->
 `make test` builds the core's GDS and the synthesised sequencer and runs `signoff run` on both configurations.
 `skew_core` is simulated from its extracted layout (capacitance only), the other blocks from their schematics with
@@ -33,17 +34,70 @@ points are read in periodic steady state, after a warm-up transient (design note
 each row of the specification with its worst figure over the corners and conditions.
 
 <!-- results: rows -->
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+| Wrong decisions, all lanes, both modes, 20 ps skew, typical corner | at most 0 | 0 | typical | 0 | met (extracted core) |
+| Wrong decisions, all lanes, both modes, 20 ps skew | at most 0 | 0 | typical | 0 | met (extracted core) |
+| Wrong decisions at +5 and -5 ps, in-phase and out-of-phase | at most 0 | 0 | typical flip=0 skew_ps=5.0 | 0 | met (extracted core) |
+| Systematic skew offset, no trim | at most 3 ps | 1.55 ps | slow flip=1 | 0.386 to 1.55 | met (extracted core) |
+| Skew offset sigma under mismatch | at most 4 ps | 7.62 ps | typical flip=0, sigma of 30 samples | 6.69 to 7.62 | missed, on the open items (extracted core) |
+| Skew offset sigma under mismatch, stretch goal | at most 2 ps | 7.62 ps | typical flip=0, sigma of 30 samples | 6.69 to 7.62 | missed, stretch (extracted core) |
+| Offset shift, 50 mV peak-to-peak supply ripple at 100 MHz | at most 1 ps | 1.15 ps | slow flip=1 ripple_mhz=100 ripple_mvpp=50 | 0.127 to 1.15 | missed, on the open items (extracted core) |
+| Timing noise from .noise at mid-transition over input slew (estimate) | at most 0.5 ps rms | 1.32 ps rms | slow | 0.865 to 1.32 | missed, stretch (extracted core) |
+| Power-down release to the first of only correct decisions | at most 150 ns | 109.0 ns | slow skew_ps=-5.0 | 39 to 109.0 | met (extracted core) |
+| Bias start-up from power-down release and from supply ramps | at most 150 ns | 115.4 ns | slow | 82.7 to 115.4 | met (extracted core) |
+| Active supply current | at most 6 mA | 5.93 mA | typical | 5.93 | met (extracted core) |
+| Power-down supply current | at most 5 uA | 1.04 uA | fast | 1.04 | met (extracted core) |
+| Model against transistors, skew offset | at most 1 ps | 0.182 ps | slow flip=1 | 0.0262 to 0.182 | met (model against extracted core) |
+| Sequencer bench failures | at most 0 | 0 | typical | 0 | met (RTL and model) |
+| Unknown outputs after reset | at most 0 | 0 | typical | 0 | met (RTL) |
+| Routing and DRC violations after the flow | at most 0 | 0 | typical | 0 | met (routed netlist) |
+| Worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.0593 ns | typical | 0.0593 | met (routed netlist) |
+| Worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.0906 ns | typical | 0.0906 | met (routed netlist) |
+| Wrong decisions of the core alone, fed by its two level converters, at +5 and -5 ps in both modes | at most 0 | 2 | fast flip=1 skew_ps=-5.0 | 0 to 2 | missed, on the open items (extracted core) |
 <!-- end of results -->
 
-The rows that miss stand on `signoff/pending` with their figures and reasons, which CI prints after the verdict.
+Both configurations ended SIGNOFF OPEN, and the four planted faults were caught: the layout fault (the gate wires of
+one amplifier pair crossed) by LVS, the pin-stage enable slip by `pd_current`, the DQS converter's bias line drawn
+wide, which moved the model's DQS delay from 169.7 to 158.3 ps in a patched copy run by hand, by `active_current`, and the sequencer's hold one
+strobe short by `logic_bench`. The rows that miss stand on `signoff/pending` with their figures and reasons, which CI
+prints after the verdict: the offset sigma, the ripple shift at slow and fast out-of-phase, and the core bench at
+fast, out-of-phase, -5 ps, each after three recorded attempts. The list also holds three items that are not rows: an
+out-of-phase offset of -4.30 ps at a crossed corner (ff, 1.98 V, 85 C, high RC), the duty-cycle tolerance, which the
+extracted core does not hold, and the accurate search runs of `make accuracy`, which have not run through.
+
+Every mismatch sample now has its flip point searched after a lead and after a lag, each test strobe behind its own
+history strobe, and all 60 gave a figure. The model agrees with the transistors within 0.18 ps. The function bench
+ran the synthesised sequencer beside the transistors at every corner, with `ready` on the 64th strobe and a vote of
+32 leads on the 98th, and no wrong decision or sequencer output. The CI run took 42.4 minutes on 8 cores, under the
+45 minutes allowed but over the 30 aimed at, and 313 CPU minutes against about 200 aimed at, so it would not finish
+on 2 cores within 120 minutes. The mismatch samples (98 CPU minutes) and the function bench with the sequencer
+(49) take the most.
 
 ### 1.1 Run times
 
 The next table gives the simulation time of each bench in the same run, summed from the first and last file times
-of each simulation's folder. Each simulation runs one ngspice thread, so the sum is its CPU time to within the
-scripts' own share. Faults re-run their row in a copy.
+of each simulation's folder. Each simulation runs one ngspice thread, but both configurations ran at once, so the
+sum comes out a little above the 313 CPU minutes that the whole run took. Faults re-run their row in a copy.
 
 <!-- results: times -->
+| Bench | Simulations | Typical (s) | Slow (s) | Fast (s) | Samples (s) | CPU minutes |
+|---|---|---|---|---|---|---|
+| `core` | 12 | 194 | 223 | 138 |  | 9.3 |
+| `current` | 2 | 143 |  | 142 |  | 4.8 |
+| `current (fault)` | 2 | 118 |  | 116 |  | 3.9 |
+| `flow` | 1 | 233 |  |  |  | 3.9 |
+| `function` | 3 | 970 | 958 | 986 |  | 48.6 |
+| `logic` | 1 | 1 |  |  |  | 0.0 |
+| `logic (fault)` | 1 | 1 |  |  |  | 0.0 |
+| `model` | 6 | 552 | 572 | 456 |  | 26.3 |
+| `noise` | 3 | 24 | 32 | 21 |  | 1.3 |
+| `offset` | 66 | 525 | 827 | 529 | 5895 | 129.6 |
+| `polarity` | 12 | 430 | 363 | 296 |  | 18.1 |
+| `ripple` | 6 | 651 | 690 | 905 |  | 37.4 |
+| `startup` | 3 | 253 | 255 | 249 |  | 12.6 |
+| `wakeup` | 6 | 549 | 614 | 641 |  | 30.1 |
+| all | 124 | | | | | 325.9 |
 <!-- end of results -->
 
 ## 2 Use

@@ -70,23 +70,64 @@ capacitance).
 ## 4 Electrical characteristics
 
 <!-- results: run -->
+The figures below come from one run of `.ci/run` on a clean clone of commit `d2c737c` on 2026-12-21, with an empty HOME, on 8 cores (42.4 minutes of wall time, 313 CPU minutes).
 <!-- end of results -->
 The next table gives each figure of the specification over the corners and conditions of its row: the least, the
 worst at the typical corner and the greatest. The source says whether it was simulated on the extracted core (the
 other blocks from their schematics with junction areas and estimated wire loads), the schematic or the model.
 
 <!-- results: characteristics -->
+| Characteristic | Least | Typical | Greatest | Limit | Source |
+|---|---|---|---|---|---|
+| Wrong decisions, all lanes, both modes, 20 ps skew, typical corner | 0 | 0 | 0 | at most 0 | extracted core |
+| Wrong decisions, all lanes, both modes, 20 ps skew | 0 | 0 | 0 | at most 0 | extracted core |
+| Wrong decisions at +5 and -5 ps, in-phase and out-of-phase | 0 | 0 | 0 | at most 0 | extracted core |
+| Systematic skew offset, no trim | 0.386 | 0.872 | 1.55 | at most 3 ps | extracted core |
+| Skew offset sigma under mismatch | 6.69 | 7.62 | 7.62 | at most 4 ps | extracted core |
+| Skew offset sigma under mismatch, stretch goal | 6.69 | 7.62 | 7.62 | at most 2 ps (stretch) | extracted core |
+| Offset shift, 50 mV peak-to-peak supply ripple at 100 MHz | 0.127 | 0.678 | 1.15 | at most 1 ps | extracted core |
+| Timing noise from .noise at mid-transition over input slew (estimate) | 0.865 | 1.07 | 1.32 | at most 0.5 ps rms (stretch) | extracted core |
+| Power-down release to the first of only correct decisions | 39 | 84 | 109.0 | at most 150 ns | extracted core |
+| Bias start-up from power-down release and from supply ramps | 82.7 | 82.7 | 115.4 | at most 150 ns | extracted core |
+| Active supply current | 5.93 | 5.93 | 5.93 | at most 6 mA | extracted core |
+| Power-down supply current | 1.04 |  | 1.04 | at most 5 uA | extracted core |
+| Model against transistors, skew offset | 0.0262 | 0.0827 | 0.182 | at most 1 ps | model against extracted core |
+| Sequencer bench failures | 0 | 0 | 0 | at most 0 | RTL and model |
+| Unknown outputs after reset | 0 | 0 | 0 | at most 0 | RTL |
+| Routing and DRC violations after the flow | 0 | 0 | 0 | at most 0 | routed netlist |
+| Worst setup or hold slack, slow corner, 5% derate | 0.0593 | 0.0593 | 0.0593 | at least 0 ns | routed netlist |
+| Worst setup or hold slack, fast corner, 5% derate | 0.0906 | 0.0906 | 0.0906 | at least 0 ns | routed netlist |
+| Wrong decisions of the core alone, fed by its two level converters, at +5 and -5 ps in both modes | 0 | 0 | 2 | at most 0 | extracted core |
 <!-- end of results -->
 
 The offset is the skew at which the decision flips, with no trim, read in periodic steady state after a warm-up
 transient. Timing noise is an estimate from `.noise` at the crossing operating point over the conversion slope,
 because ngspice has no periodic noise analysis. Each row's status is given in the README.
 
+The next table gives the figures behind the rows at each corner, from the same run. Where a corner has two runs,
+both are given in the order that the figure names.
+
+<!-- results: corners -->
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Latency, DQS pin to a settled `lead` (ps) | 898.0 | 1159.5 | 777.5 |
+| Flip point after a lag, in-phase and out-of-phase (ps) | 0.872, 0.386 | 0.473, 0.545 | 0.987, -0.542 |
+| Flip point after a lead, in-phase and out-of-phase (ps) | 0.685, 0.217 | 1.47, 1.55 | 0.313, -1.11 |
+| After a lead less after a lag, in-phase and out-of-phase (ps) | -0.188, -0.169 | 0.993, 1.01 | -0.674, -0.57 |
+| Move of the flip point over 25 ns after the warm-up, in-phase and out-of-phase (ps) | -0.0688, -0.0287 | -0.0525, 0.0813 | -0.121, -0.0412 |
+| Offset shift under ripple, in-phase and out-of-phase (ps) | 0.258, 0.678 | 0.201, 1.15 | 0.127, 1.07 |
+| Power-down release to only correct decisions, -5 and +5 ps (ns) | 84, 56.5 | 109.0, 79 | 66.5, 39 |
+| Bias start-up (ns) | 82.7 | 115.4 | 88.2 |
+| Timing noise estimate (ps rms) | 1.07 | 1.32 | 0.865 |
+| Model offset, in-phase and out-of-phase (ps) | 0.855, 0.315 | 1.44, 1.36 | 0.955, -1.17 |
+| Transistor offset found by the model bench, in-phase and out-of-phase (ps) | 0.881, 0.398 | 1.49, 1.55 | 0.987, -1.11 |
+| Model against transistors, in-phase and out-of-phase (ps) | 0.0262, 0.0827 | 0.0531, 0.182 | 0.032, 0.054 |
+<!-- end of results -->
+
 ## 5 Timing
 
-A decision is made on each rising DQS edge and appears on `lead` after a latency from the DQS pin of 779 ps
-(fast) to 1149 ps (slow), 897 ps at typical (`function`, clean-clone run of commit `940beb1`). The sequencer takes
-`lead` on the next rising edge of `strobe` and counts it on the one after.
+A decision is made on each rising DQS edge and appears on `lead` after the latency from the DQS pin given in
+section 4. The sequencer takes `lead` on the next rising edge of `strobe` and counts it on the one after.
 
 The next table gives the timing of the detector and the sequencer.
 
@@ -98,7 +139,7 @@ The next table gives the timing of the detector and the sequencer.
 | Vote window | 32 strobes; the first after release holds the decisions of strobes 63 to 94 | sequencer bench |
 | `vote_valid` | high for one period, on strobe 98 after release for the first window, four strobes after the window's last decision | sequencer bench, `function` |
 | Lane-change settling, strobes discarded after a change of `sel` or `flip` | 11 | `lane_change`, section 5.1 |
-| Latency, DQS pin to a settled `lead` | 779 to 1149 ps | `function` |
+| Latency, DQS pin to a settled `lead` | section 4 | `function` |
 
 The wake-up transient at the slow corner, out-of-phase, at -5 ps is shown below: the supply current as the bias
 starts, vref settling, `strobe` starting on a whole pulse and the captured decision.
@@ -117,18 +158,30 @@ should not be selected again within about 30 ns of being left.
 
 ## 6 Mismatch
 
-The offset sigma of 30 seeded mismatch samples at typical is given in section 4. Each sample's flip point is searched
-after a lead and after a lag, as in a nominal run, and the one of larger magnitude is its offset. The sigma misses
-its 4 ps limit, and the design notes (section 7) give the budget group by group. The largest shares come from the
-converter's folded-cascode sinks and input pairs, the polarity quads and the latch pairs of the core. The samples of
-the run of section 4 are shown below.
+Each of 30 seeded mismatch samples at typical has its flip point searched after a lead and after a lag, as in a
+nominal run, and the one of larger magnitude is its offset. The next table gives their spread in the run of section
+4.
+
+<!-- results: samples -->
+| Mode | Samples with a figure | Offset sigma (ps) | Offset, least and greatest (ps) | After a lead less after a lag, least and greatest (ps) |
+|---|---|---|---|---|
+| in-phase | 30 of 30 | 7.62 | -10.7, 15.1 | -1.31, 0.966 |
+| out-of-phase | 30 of 30 | 6.69 | -8.33, 13.3 | -1.46, 0.869 |
+<!-- end of results -->
+
+The sigma misses its 4 ps limit, against 2.1 ps in the plan's budget. The design notes (section 7) give the budget
+group by group: the largest shares come from the converter's folded-cascode sinks and input pairs, the polarity
+quads and the latch pairs of the core. Each sample's figure is the zero of the latch figure interpolated inside a
+bracket of 2.1 ps, which lay within 0.5 ps (0.31 ps rms) of a full search on three samples of each mode (design
+notes, section 8). The samples of the run of section 4 are shown below.
 
 ![Offset samples](offset_samples.png)
 
 ## 7 Decision hysteresis
 
 A decision leans slightly toward or against the one before it. The flip point after a leading strobe and after a
-lagging strobe differ by the `hysteresis_ps` figure of `offset`, and `offset` reports the one of larger magnitude.
+lagging strobe differ by the figures of section 4 (about -0.7 to +1.0 ps over the corners) and by those of section 6
+over the mismatch samples, and `offset` reports the one of larger magnitude.
 On the schematic core the held decision survived a full-scale conversion pulse of either sign from the other pair
 of edges with the DQ duty cycle 90 ps away from that of DQS at every corner. On the extracted core the `duty` bench
 makes wrong decisions at slow, out-of-phase, +5 ps even at equal duty cycles, where `polarity` at the same corner,

@@ -2,9 +2,9 @@
 
 These notes record what the block benches print at the three corners, for the designer. They gate nothing. The
 tables of sections 1 to 3 come from `make blocks` (`signoff sim` on each `block_*` bench at typical, slow and fast)
-run on 2026-12-19 on the circuits of the last landing, and have not been run again on the circuits now in `cells/`.
-The latch, the multiplexer, the converter, the polarity cell and the amplifier have changed since, and sections 5
-to 7 give the figures of the changed blocks, each with its bench and date. Block benches drive their blocks from
+run on 2026-12-19 on the circuits of an earlier landing. Section 12.4 gives the same tables run again on the circuits
+now in `cells/`, with the extracted core, and replaces them; sections 5 to 7 give the figures of the blocks as they
+changed, each with its bench and date. Block benches drive their blocks from
 ideal sources where the neighbouring block is not present (40 uA on each `ib`, an ideal vref).
 
 ## 1 Front end
@@ -115,6 +115,14 @@ seconds at each corner (typical, slow, fast), from the first and last file times
 607, 675, 900; `wakeup` 447, 487, 526; `startup` 137, 135, 146; `current` 82 (typical) and 81 (fast); `noise` 13,
 15, 13. The clean-clone run of commit `90c1443`, with the converter of section 11, took 27.6 minutes and failed on
 the rows of section 11.4.
+
+The clean-clone run of commit `a5b36bd` (2026-12-21), the first with the model, the sequencer and the paired sample
+search, took 48.1 minutes and 324 CPU minutes, over the 45 minutes allowed: the planted converter fault re-ran 12
+`polarity` transients at the end, about two at a time (design failures, entry 53), and four out-of-phase samples
+gave no figure (entry 52). The clean-clone run of commit `d2c737c` took 42.4 minutes and 313 CPU minutes, with both
+configurations at once. The README gives its time for each bench. The mismatch samples (98 CPU minutes), the
+function bench with the sequencer (49), the nominal offset searches (32), ripple (37) and wakeup (30) take the
+most, so CI is still over the 30 minutes aimed at and over the 200 CPU minutes that would let it finish on 2 cores.
 
 ### 4.1 Solver and sequencer
 
