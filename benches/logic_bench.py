@@ -44,7 +44,7 @@ def simulate(top, folder):
         if not path.is_file():
             raise BenchFailed(f"{path.relative_to(ROOT)} is missing")
     image = folder / f"{top}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in files],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", top, "-o", str(image)] + [str(path) for path in files],
                               cwd=folder, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:

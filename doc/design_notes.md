@@ -121,7 +121,7 @@ search, took 48.1 minutes and 324 CPU minutes, over the 45 minutes allowed: the 
 `polarity` transients at the end, about two at a time (design failures, entry 53), and four out-of-phase samples
 gave no figure (entry 52). The clean-clone run of commit `d2c737c` took 42.4 minutes and 313 CPU minutes, with both
 configurations at once. The README gives its time for each bench. The mismatch samples (98 CPU minutes), the
-function bench with the sequencer (49), the nominal offset searches (32), ripple (37) and wakeup (30) take the
+function bench with the sequencer (49), the nominal offset searches (31), ripple (37) and wakeup (30) take the
 most, so CI is still over the 30 minutes aimed at and over the 200 CPU minutes that would let it finish on 2 cores.
 
 ### 4.1 Solver and sequencer
