@@ -56,8 +56,8 @@ belongs to a part that does not exist yet names that part, and the part stands o
      - ``strobe`` is a ``pd``-gated copy of the DQS pin, so counting starts at release
      - ``logic_bench`` row: the sequencer's bench around the model checks ``ready`` at exactly 64 periods at
        several release phases; ``function`` row: the synthesised sequencer beside the transistors raises ``ready``
-       on the 64th strobe with every decision before it right; ``block_strobe`` shows the enable one to two
-       periods after release
+       on the 64th strobe with every decision before it right; ``block_strobe`` shows the enable 1.19 to 2.34
+       periods after release and the first pulse whole
    * - R8
      - The whole-circuit run left out the sequencer
      - serious

@@ -66,12 +66,14 @@ capacitance).
 | Loads on `lead` and `strobe` | one sky130_fd_sc_hd flip-flop input each |
 | `sel`, `flip` | static during a measurement; see section 5 for a change |
 | Supply ripple | 50 mV peak-to-peak at 100 MHz on vdda (section 4) |
+| `pd` high after vdda enters its range | at least 1 us (section 8) |
 
 ## 4 Electrical characteristics
 
 <!-- results: run -->
 The figures below come from one run of `.ci/run` on a clean clone of commit `d2c737c` on 2026-12-21, with an empty HOME, on 8 cores (42.4 minutes of wall time, 313 CPU minutes).
 <!-- end of results -->
+The supply currents are those of `vdda`; the sequencer's `vccd` current is not included.
 The next table gives each figure of the specification over the corners and conditions of its row: the least, the
 worst at the typical corner and the greatest. The source says whether it was simulated on the extracted core (the
 other blocks from their schematics with junction areas and estimated wire loads), the schematic or the model.
@@ -134,7 +136,7 @@ The next table gives the timing of the detector and the sequencer.
 | Parameter | Value | Source |
 |---|---|---|
 | `pd` falling to the first of only correct decisions | section 4, wake-up row | transistors |
-| `strobe` start after `pd` falls | one to two DQS periods, on a whole pulse | `block_strobe` |
+| `strobe` start after `pd` falls | the first rising DQS edge after the enable, which lands 1.19 to 2.34 DQS periods after `pd` falls, always as a whole pulse | `block_strobe`, design notes, section 12.4 |
 | `ready` after `pd` falls | exactly 64 strobe periods (160 ns) | sequencer bench |
 | Vote window | 32 strobes; the first after release holds the decisions of strobes 63 to 94 | sequencer bench |
 | `vote_valid` | high for one period, on strobe 98 after release for the first window, four strobes after the window's last decision | sequencer bench, `function` |
@@ -195,7 +197,10 @@ With `pd` high every current source is off, `lead` and `strobe` are held low, an
 pins draw no current through them. The pin stages have both their pull-up and pull-down cut, so nothing switches
 while the pins toggle. The power-down current is given in section 4, with all nine pins toggling. After `pd` falls
 the bias starts (within the start-up row of section 4), the attenuators settle from the pin average to their mean,
-and `strobe` starts one to two DQS periods later on a whole pulse.
+and the `strobe` enable lands 1.19 to 2.34 DQS periods later (`block_strobe`, design notes, section 12.4). The first
+`strobe` pulse comes on the first rising DQS edge after the enable and is always whole.
+`pd` must stay high for at least 1 us after vdda enters its range, because the multiplexers' select rail is filtered
+from vdda with a 100 ns time constant and `pd` does not reset it.
 
 ## 9 Model
 
